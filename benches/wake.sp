@@ -1,0 +1,52 @@
+Furca wake from enable to the first word at 500 nA
+.include $ROOT/benches/system.inc
+
+iphoto iin 0 500n
+vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 62.3n 125n)
+venable enable_source 0 pwl(0 0 500n 0 501n {vdd})
+
+.control
+save v(vdd) v(xfurca.vcm) v(enable) v(valid) v(strobe) v(t0) v(t1) v(t2) v(t3) i(vsupply)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12)
+tran 1n 27u 0 1n
+let half = v(vdd)[0] / 2
+
+meas tran t_enable when v(enable)=$&half rise=1
+meas tran t_valid when v(valid)=$&half rise=1
+meas tran t_word when v(strobe)=$&half rise=1
+let t_trim = t_valid - 1u
+
+* first word
+let t_read = t_word + 20n
+let word = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12
+  meas tran data_first_$bit find v(d$bit) at=$&t_read
+  let word = word + weight * (data_first_$bit gt half)
+  let weight = weight * 2
+end
+
+* calibration code
+meas tran trim0 find v(t0) at=$&t_trim
+meas tran trim1 find v(t1) at=$&t_trim
+meas tran trim2 find v(t2) at=$&t_trim
+meas tran trim3 find v(t3) at=$&t_trim
+let trim_code = (trim0 gt half) + 2*(trim1 gt half) + 4*(trim2 gt half) + 8*(trim3 gt half)
+
+* supply current and vcm while converting
+meas tran i_supply avg i(vsupply) from=$&t_valid to=$&t_word
+meas tran vcm_ripple pp v(xfurca.vcm) from=$&t_valid to=$&t_word
+
+let t_valid_us = (t_valid - t_enable) * 1e6
+let sinc2_word = word
+let sinc2_error_pct = abs(word - 2048) / 4096 * 100
+let power_mw = -i_supply * v(vdd)[0] * 1e3
+let vcm_ripple_mv = vcm_ripple * 1e3
+echo "t_valid_us = $&t_valid_us"
+echo "sinc2_word = $&sinc2_word"
+echo "sinc2_error_pct = $&sinc2_error_pct"
+echo "power_mw = $&power_mw"
+echo "trim_code = $&trim_code"
+echo "vcm_ripple_mv = $&vcm_ripple_mv"
+.endc
+.end

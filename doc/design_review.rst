@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan of Furca was reviewed before design by readers who had no part in it, each working concrete
+cases through it. The table keeps every finding that held, with the fix taken and the test or run that
+covers it. A run marked "not built yet" is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 10 20 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Resonator sign
+     - Both integrators invert, so a resistor from y2 into integrator 1 realises (sT)^2 - g, about 65 dB
+       at -6 dBFS against 74 dB with the intended sign.
+     - blocks sndr_model
+     - Unity-gain inverting stage on y2 ahead of the T-network.
+     - ``stb3`` (resonator_stability), ``resonance`` (peak frequency row), sndr_model (model not built
+       yet).
+   * - 2
+     - PMOS input pairs without headroom
+     - A regular pfet_01v8 pair at ss and -20 C conducts 47 nA at Vsg = 0.9 V, while vdd - vcm is 0.92 V.
+     - blocks every row at slow
+     - pfet_01v8_lvt input pairs in the OTAs and the StrongARM, regular VT for tails and switches.
+     - ``stb1``, ``stb2``, ``stb3`` print tail_vsd_v at every corner; ``wake`` and ``edge`` at slow.
+   * - 3
+     - T-network turns OTA1 offset into input current
+     - A 650 kOhm leg carries Vos1 / 650 kOhm, 0.77% of full scale at 5 mV.
+     - blocks gain_500n_mismatch
+     - Leg into the summing node of at least 2.5 MOhm.
+     - gain_500n_mismatch and k1_trimmed_mismatch (``wake`` and ``coefficient`` over 5 samples).
+   * - 4
+     - SAR truncates, and the range is short
+     - With the threshold at the target the kept code leaves up to one step, and at fast the ideal code
+       is 14.8 of 15.
+     - blocks k1_trimmed
+     - Threshold half a step inside the target (vcal = 0.305 V), codes span -16.8% to +19.2%.
+     - k1_trimmed at three corners and over mismatch (``coefficient``). The logic bench that sweeps the
+       plant's C1 is not built yet.
+   * - 5
+     - DAC follows the comparator between forced ramps
+     - A decision of "too large" at edge 10 turns the DAC on at 10.5, so the ramp lasts 8.5 periods and
+       the search ends at code 12 instead of 9.
+     - blocks k1_trimmed
+     - In calibration the DAC latch takes force alone, DAC2 and the direct DAC dump, and the logic reads
+       its own retiming latch.
+     - ``coefficient`` (k1_trimmed). The logic bench that counts 8 DAC periods is not built yet.
+   * - 6
+     - Calibration step is 11 cycles
+     - The decision at edge 10 is retimed at the falling edge and sampled at edge 11.
+     - wake time
+     - 11-cycle steps, 79 cycles from enable to valid.
+     - ``wake`` (wake_time).
+   * - 7
+     - Integrator 1 keeps the last ramp
+     - Released without a reset, y1 starts 0.4 V below vcm and the first words at 125 nA are off by 3.25%.
+     - blocks function_tt
+     - Both integrators are reset for one cycle after the last decision and released together.
+     - ``transfer`` (function_tt at 125 nA).
+   * - 8
+     - First word after valid holds calibration bits
+     - A free-running decimator gives a first word that is 7% to 30% off at 500 nA.
+     - blocks gain_500n
+     - The decimator is held clear until release and its first word covers the 128 cycles after valid.
+     - ``wake`` and ``transfer`` read that word.
+   * - 9
+     - DAC mirror wakes slowly
+     - The PMOS gate line recovers from vdd through 1 uA in 2.3 to 5.3 us, so the MSB ramp runs short.
+     - blocks k1_trimmed at fast
+     - The mirror settles to 0.2% within the 16-cycle bias phase.
+     - ``dacsettle`` (dac_settle row), k1_trimmed at every corner.
+   * - 10
+     - Integrator 2 in reset with the parked photodiode
+     - 2.3 pF on the summing node with C2 across the reset switch drops the phase margin to 41 to 50 degrees.
+     - blocks int2_stability
+     - The photodiode is parked through about 30 kOhm.
+     - ``stb2`` in reset with the photodiode parked.
+   * - 11
+     - SNDR margin at one corner only
+     - A 20 MHz OTA and the res_high_po spread give 66 to 70 dB at fast.
+     - costs margin
+     - OTA bandwidth of at least 50 MHz, nominal c chosen for all three corners.
+     - ``stb1`` to ``stb3`` print ugf_mhz. The model that prints SNDR at each corner is not built yet.
+   * - 12
+     - Main DAC dump at a rail
+     - The switches' common node sits about 0.15 V apart between dumping to vss and steering into 0.7 V,
+       so about 450 aC is lost once per run of ones, a pattern-dependent error that limits SNDR near 60 dB
+       while the DC rows pass.
+     - blocks sndr_model
+     - Every DAC dumps into vcmb, a 0.7 V node buffered by its own OTA.
+     - ``dacq`` (dac_pattern row, isolated ones against a run of ones at every corner). The model's use of
+       this charge is not built yet.
+   * - 13
+     - T-network shunt has no return node
+     - Returned to the unbuffered vcm tap, the shunt moves vcm by -0.022 y2, which feeds back positively
+       into integrator 2, moves the NTF zeros off the unit circle and costs about 5 dB.
+     - blocks sndr_model
+     - The shunt returns to vcmb, the buffered copy of vcm.
+     - ``stb3`` (follower configuration). A transient run that shows vcm free of y2 is not built yet.
+   * - 14
+     - Power-down needs a clock
+     - With enable synchronised by two plain flops, lowering enable while stopping the clock leaves the
+       analog on at about 0.6 mW, and at power-on with no clock en may start high.
+     - blocks powerdown_current in use
+     - Enable low resets the logic and the synchroniser asynchronously and powers the analog down; only
+       the release is synchronised.
+     - ``powerdown`` (rows for the clock stopped high, stopped low and never started).

@@ -1,0 +1,77 @@
+source [file join [file dirname [info script]] ngspice.tcl]
+
+namespace eval coefficient {
+    variable k1_nominal_mv 50.0
+    variable k2_nominal 2.0
+    variable ramp_periods 8
+}
+
+# k1 is the step of y1 in one period of main DAC current, from y1 before and after an 8-period ramp
+proc coefficient::k1_mv {before after} {
+    variable ramp_periods
+    return [expr {($before - $after) / $ramp_periods * 1e3}]
+}
+
+# T/(R2 C2) from y2's slope at two input levels, which cancels the OTA's offset and any steady current
+proc coefficient::k2 {slope_high slope_low input_high input_low period} {
+    set step [expr {$input_high - $input_low}]
+    if {$step == 0} {
+        error "the two input levels are equal"
+    }
+    return [expr {($slope_low - $slope_high) * $period / $step}]
+}
+
+proc coefficient::error_pct {value nominal} {
+    return [expr {abs($value - $nominal) / $nominal * 100.0}]
+}
+
+proc coefficient::bits {code prefix} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "trim code $code is outside 0 to 15"
+    }
+    set params {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend params ${prefix}_$bit [expr {($code >> $bit) & 1}]
+    }
+    return $params
+}
+
+proc coefficient::main {} {
+    variable k1_nominal_mv
+    variable k2_nominal
+    global env
+    set root [pwd]
+    set folder $env(SIGNOFF_DIR)
+    set header $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+
+    # calibration on the whole modulator
+    set text [ngspice::simulate calibrate benches/coefficient_calibrate.sp $root $folder $header $netlist]
+    set code [expr {round([ngspice::figure [ngspice::values $text] trim_code])}]
+
+    # integrator 1 ramps at the calibrated code and at the nominal code
+    set params [concat [coefficient::bits $code trimmed] [coefficient::bits 7 nominal]]
+    set values [ngspice::values [ngspice::simulate ramp benches/coefficient_ramp.sp $root $folder $header $netlist $params]]
+    set k1 [coefficient::k1_mv [ngspice::figure $values y1_trimmed_start] [ngspice::figure $values y1_trimmed_end]]
+    set k1_nominal_code [coefficient::k1_mv [ngspice::figure $values y1_nominal_start] [ngspice::figure $values y1_nominal_end]]
+
+    # integrator 2 at the calibrated code
+    set values [ngspice::values [ngspice::simulate integrator2 benches/coefficient_k2.sp $root $folder $header $netlist [coefficient::bits $code trimmed]]]
+    set k2 [coefficient::k2 [ngspice::figure $values slope_high] [ngspice::figure $values slope_low] \
+        [ngspice::figure $values input_high] [ngspice::figure $values input_low] [ngspice::figure $values period]]
+
+    puts "trim_code = $code"
+    puts "k1_mv = [format %.4f $k1]"
+    puts "k1_untrimmed_mv = [format %.4f $k1_nominal_code]"
+    puts "k2 = [format %.5f $k2]"
+    puts "k1_error_pct = [format %.4f [coefficient::error_pct $k1 $k1_nominal_mv]]"
+    puts "k1_untrimmed_error_pct = [format %.4f [coefficient::error_pct $k1_nominal_code $k1_nominal_mv]]"
+    puts "k2_error_pct = [format %.4f [coefficient::error_pct $k2 $k2_nominal]]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch coefficient::main message]} {
+        puts stderr "coefficient: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,20 @@
+.subckt furca_int2 vdd vss vcm in sum out cmp ibias en rst t0 t1 t2 t3
+
+* 62.5 kOhm
+xr2 in sum vss sky130_fd_pr__res_high_po w=0.69 l=131.6
+xota vdd vss vcm sum out ibias en furca_ota
+xtrim sum out vcm t0 t1 t2 t3 vdd vss furca_trim2
+* 100 kOhm
+xr3 out cmp vss sky130_fd_pr__res_high_po w=0.69 l=211.2
+
+* reset switch
+xmirp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrn sum rst out vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrp sum rstb out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+cw_sum sum vss 15f
+cw_out out vss 20f
+
+.ends

@@ -1,0 +1,52 @@
+import pytest
+
+
+def value(run_tcl, expression):
+    code, out, err = run_tcl(f"puts [{expression}]\n", "coefficient.tcl")
+    assert code == 0, err
+    return out
+
+
+def fails(run_tcl, expression):
+    code, _, _ = run_tcl(f"{expression}\n", "coefficient.tcl")
+    return code != 0
+
+
+def test_k1_is_one_period_of_an_eight_period_ramp(run_tcl):
+    assert float(value(run_tcl, "coefficient::k1_mv 0.70 0.30")) == pytest.approx(50.0)
+    assert float(value(run_tcl, "coefficient::k1_mv 0.70 0.50")) == pytest.approx(25.0)
+
+
+def test_k1_keeps_the_sign_of_the_ramp(run_tcl):
+    assert float(value(run_tcl, "coefficient::k1_mv 0.30 0.70")) == pytest.approx(-50.0)
+
+
+def test_k2_from_two_slopes(run_tcl):
+    # 25 mV below vcm moves y2 by 2 * 25 mV a period when T/(R2 C2) is 2
+    assert float(value(run_tcl, "coefficient::k2 0.0 0.4e6 0.700 0.675 125e-9")) == pytest.approx(2.0)
+    assert float(value(run_tcl, "coefficient::k2 0.1e6 0.3e6 0.700 0.675 125e-9")) == pytest.approx(1.0)
+
+
+def test_k2_cancels_a_common_slope_and_keeps_its_sign(run_tcl):
+    assert float(value(run_tcl, "coefficient::k2 -0.2e6 0.2e6 0.700 0.675 125e-9")) == pytest.approx(2.0)
+    assert float(value(run_tcl, "coefficient::k2 0.4e6 0.0 0.700 0.675 125e-9")) == pytest.approx(-2.0)
+
+
+def test_k2_needs_two_input_levels(run_tcl):
+    assert fails(run_tcl, "coefficient::k2 0.0 0.4e6 0.7 0.7 125e-9")
+
+
+def test_error_is_absolute_on_either_side(run_tcl):
+    assert float(value(run_tcl, "coefficient::error_pct 52.5 50")) == pytest.approx(5.0)
+    assert float(value(run_tcl, "coefficient::error_pct 47.5 50")) == pytest.approx(5.0)
+    assert float(value(run_tcl, "coefficient::error_pct 1.9 2")) == pytest.approx(5.0)
+
+
+def test_code_bits_least_significant_first(run_tcl):
+    assert value(run_tcl, "coefficient::bits 9 trimmed") == "trimmed_0 1 trimmed_1 0 trimmed_2 0 trimmed_3 1"
+    assert value(run_tcl, "coefficient::bits 6 nominal") == "nominal_0 0 nominal_1 1 nominal_2 1 nominal_3 0"
+
+
+@pytest.mark.parametrize("code", ["16", "-1", "7.5", "seven", "{}"])
+def test_code_outside_the_bank_fails(run_tcl, code):
+    assert fails(run_tcl, f"coefficient::bits {code} trimmed")

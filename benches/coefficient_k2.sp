@@ -16,13 +16,15 @@ vinput input_source 0 pwl(0 0.7 2.6u 0.7 2.7u 0.675)
 rinput input_source y1 100
 
 vrst rst_source 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 2.5u 0 2.501u {vdd} 3u {vdd} 3.001u 0)
-ren en_source 0 {vdd}
+rrst rst_source rst 50
+ven en_source 0 {vdd}
+ren en_source en 50
 vt0 t0 0 {trimmed_0*vdd}
 vt1 t1 0 {trimmed_1*vdd}
 vt2 t2 0 {trimmed_2*vdd}
 vt3 t3 0 {trimmed_3*vdd}
 
-xintegrator vdd 0 vcm y1 sum2 y2 cmp ibias en_source rst_source t0 t1 t2 t3 furca_int2
+xintegrator vdd 0 vcm y1 sum2 y2 y2 cmp ibias en rst t0 t1 t2 t3 furca_int2
 ccmp cmp 0 20f
 cy2 y2 0 50f
 

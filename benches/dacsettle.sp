@@ -46,37 +46,37 @@ cdec dec 0 10f
 .control
 save i(vsum1) i(vsupply) v(iref)
 tran 1n 5u
-let idac = i(vsum1)
+meas tran idd_powerdown avg i(vsupply) from=0.3u to=0.8u
+meas tran pin_voltage find v(iref) at=4u
+let iref_ua = 1 - pin_voltage/10
+let powerdown_na = -idd_powerdown*1e9
+linearize i(vsum1)
+let dac = i(vsum1)
 
-* final value, sampled just before rising clock edges
+* final value, mean of eight samples taken just before rising edges
 let final = 0
 let k = 0
 while k < 8
-  let tk = 4.0249u + k*125n
-  meas tran isample find i(vsum1) at=$&tk
-  let final = final + isample/8
+  let final = final + dac[4025 + k*125]/8
   let k = k + 1
 end
 
-* last sample outside 0.2 % of final
-let tlast = 1u
+* last sample, one per period after en, outside 0.2 % of final
+let last = 1000
 let k = 0
 while k < 32
-  let tk = 1.0249u + k*125n
-  meas tran isettle find i(vsum1) at=$&tk
-  if abs(isettle - final) > 0.002*abs(final)
-    let tlast = tk
+  let index = 1025 + k*125
+  if abs(dac[index] - final) > 0.002*abs(final)
+    let last = index
   end
   let k = k + 1
 end
 
-let dac_settle_us = (tlast + 125n - 1u)*1e6
+let dac_settle_us = (last + 125 - 1000)*1e-3
 let dac_current_ua = final*1e6
-meas tran vref_pin find v(iref) at=4u
-let iref_ua = 1 - vref_pin/10
+let iref_ua = tran1.iref_ua
+let powerdown_na = tran1.powerdown_na
 let mirror_error_pct = 100*(dac_current_ua/iref_ua - 1)
-meas tran idd_pd avg i(vsupply) from=0.3u to=0.8u
-let powerdown_na = -idd_pd*1e9
 echo "dac_settle_us = $&dac_settle_us"
 echo "dac_current_ua = $&dac_current_ua"
 echo "iref_ua = $&iref_ua"

@@ -13,17 +13,17 @@ rcal cal_src cal 50
 vforce force_src 0 0
 rforce force_src force 50
 
-* differential input, stepped 5 ns after each rising edge, in rising amplitude so no step leaves a residue larger than the next input
-* each amplitude is applied with both signs: 10 uV, 100 uV, 1 mV, 10 mV, 100 mV
-vcmp cmp_src 0 pwl(0n 0.700005 105n 0.700005 106n 0.699995 230n 0.699995 231n 0.700005 355n 0.700005 356n 0.699950 480n 0.699950 481n 0.700050 605n 0.700050 606n 0.699500 730n 0.699500 731n 0.700500 855n 0.700500 856n 0.695000 980n 0.695000 981n 0.705000 1105n 0.705000 1106n 0.650000 1230n 0.650000 1231n 0.750000)
+* differential input, stepped 5 ns after each rising edge
+* each amplitude (10 uV, 100 uV, 1 mV, 10 mV, 100 mV) is applied with both signs, each time after 100 mV of the other sign
+vcmp cmp_src 0 pwl(0n 0.750000 105n 0.750000 106n 0.699995 230n 0.699995 231n 0.650000 355n 0.650000 356n 0.700005 480n 0.700005 481n 0.750000 605n 0.750000 606n 0.699950 730n 0.699950 731n 0.650000 855n 0.650000 856n 0.700050 980n 0.700050 981n 0.750000 1105n 0.750000 1106n 0.699500 1230n 0.699500 1231n 0.650000 1355n 0.650000 1356n 0.700500 1480n 0.700500 1481n 0.750000 1605n 0.750000 1606n 0.695000 1730n 0.695000 1731n 0.650000 1855n 0.650000 1856n 0.705000 1980n 0.705000 1981n 0.750000 2105n 0.750000 2106n 0.650000 2355n 0.650000 2356n 0.750000)
 rcmp cmp_src cmp 100k
 ccmp cmp 0 50f
-vref ref_src 0 pwl(0n 0.699995 105n 0.699995 106n 0.700005 230n 0.700005 231n 0.699995 355n 0.699995 356n 0.700050 480n 0.700050 481n 0.699950 605n 0.699950 606n 0.700500 730n 0.700500 731n 0.699500 855n 0.699500 856n 0.705000 980n 0.705000 981n 0.695000 1105n 0.695000 1106n 0.750000 1230n 0.750000 1231n 0.650000)
+vref ref_src 0 pwl(0n 0.650000 105n 0.650000 106n 0.700005 230n 0.700005 231n 0.750000 355n 0.750000 356n 0.699995 480n 0.699995 481n 0.650000 605n 0.650000 606n 0.700050 730n 0.700050 731n 0.750000 855n 0.750000 856n 0.699950 980n 0.699950 981n 0.650000 1105n 0.650000 1106n 0.700500 1230n 0.700500 1231n 0.750000 1355n 0.750000 1356n 0.699500 1480n 0.699500 1481n 0.650000 1605n 0.650000 1606n 0.705000 1730n 0.705000 1731n 0.750000 1855n 0.750000 1856n 0.695000 1980n 0.695000 1981n 0.650000 2105n 0.650000 2106n 0.750000 2355n 0.750000 2356n 0.650000)
 rref ref_src ref 100k
 cref ref 0 50f
 vy1 y1_src 0 0.4
 ry1 y1_src y1 1k
-vvcal vcal_src 0 0.305
+vvcal vcal_src 0 0.4
 rvcal vcal_src vcal 1k
 
 * reference current with its source impedance
@@ -49,60 +49,99 @@ cdec dec 0 10f
 
 .control
 save v(vdd) v(clk) v(s1) v(s1b) v(xcore.decision) v(xcore.decision_b) v(xcore.gclk) v(xcore.gclk_b)
-tran 1n 1.5u
+tran 50p 2.825u
 meas tran supply find v(vdd) at=10n
 let half = supply/2
 let high = 0.9*supply
 let low = 0.1*supply
 
-* dac edge after each falling clock edge, odd cases switch on, even cases off
-meas tran clk1 when v(clk)=$&half fall=2
-meas tran clk2 when v(clk)=$&half fall=3
-meas tran clk3 when v(clk)=$&half fall=4
-meas tran clk4 when v(clk)=$&half fall=5
-meas tran clk5 when v(clk)=$&half fall=6
-meas tran clk6 when v(clk)=$&half fall=7
-meas tran clk7 when v(clk)=$&half fall=8
-meas tran clk8 when v(clk)=$&half fall=9
-meas tran clk9 when v(clk)=$&half fall=10
-meas tran clk10 when v(clk)=$&half fall=11
-meas tran dac1 when v(s1)=v(s1b) td=200n cross=1
-meas tran dac2 when v(s1)=v(s1b) td=200n cross=2
-meas tran dac3 when v(s1)=v(s1b) td=200n cross=3
-meas tran dac4 when v(s1)=v(s1b) td=200n cross=4
-meas tran dac5 when v(s1)=v(s1b) td=200n cross=5
-meas tran dac6 when v(s1)=v(s1b) td=200n cross=6
-meas tran dac7 when v(s1)=v(s1b) td=200n cross=7
-meas tran dac8 when v(s1)=v(s1b) td=200n cross=8
-meas tran dac9 when v(s1)=v(s1b) td=200n cross=9
-meas tran dac10 when v(s1)=v(s1b) td=200n cross=10
-let rise = vector(5)
-let fall = vector(5)
-let rise[0] = dac1 - clk1
-let rise[1] = dac3 - clk3
-let rise[2] = dac5 - clk5
-let rise[3] = dac7 - clk7
-let rise[4] = dac9 - clk9
-let fall[0] = dac2 - clk2
-let fall[1] = dac4 - clk4
-let fall[2] = dac6 - clk6
-let fall[3] = dac8 - clk8
-let fall[4] = dac10 - clk10
-let spread_rise = maximum(rise) - minimum(rise)
-let spread_fall = maximum(fall) - minimum(fall)
-let spread_ps = 1e12*max(spread_rise, spread_fall)
-let asymmetry_ps = 1e12*abs(mean(rise) - mean(fall))
+* dac steering edge after the falling clock edge of each test case, odd cases switch on
+* a case whose bit did not change finds a later edge, more than 100 ns after its clock, and is counted as unresolved
+meas tran clock_fall1 when v(clk)=$&half fall=2
+let start1 = clock_fall1 - 2n
+meas tran steer1 when v(s1)=v(s1b) td=$&start1 cross=1
+meas tran clock_fall2 when v(clk)=$&half fall=4
+let start2 = clock_fall2 - 2n
+meas tran steer2 when v(s1)=v(s1b) td=$&start2 cross=1
+meas tran clock_fall3 when v(clk)=$&half fall=6
+let start3 = clock_fall3 - 2n
+meas tran steer3 when v(s1)=v(s1b) td=$&start3 cross=1
+meas tran clock_fall4 when v(clk)=$&half fall=8
+let start4 = clock_fall4 - 2n
+meas tran steer4 when v(s1)=v(s1b) td=$&start4 cross=1
+meas tran clock_fall5 when v(clk)=$&half fall=10
+let start5 = clock_fall5 - 2n
+meas tran steer5 when v(s1)=v(s1b) td=$&start5 cross=1
+meas tran clock_fall6 when v(clk)=$&half fall=12
+let start6 = clock_fall6 - 2n
+meas tran steer6 when v(s1)=v(s1b) td=$&start6 cross=1
+meas tran clock_fall7 when v(clk)=$&half fall=14
+let start7 = clock_fall7 - 2n
+meas tran steer7 when v(s1)=v(s1b) td=$&start7 cross=1
+meas tran clock_fall8 when v(clk)=$&half fall=16
+let start8 = clock_fall8 - 2n
+meas tran steer8 when v(s1)=v(s1b) td=$&start8 cross=1
+meas tran clock_fall9 when v(clk)=$&half fall=18
+let start9 = clock_fall9 - 2n
+meas tran steer9 when v(s1)=v(s1b) td=$&start9 cross=1
+meas tran clock_fall10 when v(clk)=$&half fall=20
+let start10 = clock_fall10 - 2n
+meas tran steer10 when v(s1)=v(s1b) td=$&start10 cross=1
+let delays = vector(10)
+let delays[0] = steer1 - clock_fall1
+let delays[1] = steer2 - clock_fall2
+let delays[2] = steer3 - clock_fall3
+let delays[3] = steer4 - clock_fall4
+let delays[4] = steer5 - clock_fall5
+let delays[5] = steer6 - clock_fall6
+let delays[6] = steer7 - clock_fall7
+let delays[7] = steer8 - clock_fall8
+let delays[8] = steer9 - clock_fall9
+let delays[9] = steer10 - clock_fall10
+
+let rise_min = 1
+let rise_max = -1
+let fall_min = 1
+let fall_max = -1
+let rise_sum = 0
+let fall_sum = 0
+let rise_count = 0
+let fall_count = 0
+let unresolved_cases = 0
+let k = 0
+while k < 10
+  let delay = delays[k]
+  if delay gt 100n
+    let unresolved_cases = unresolved_cases + 1
+  else
+    if k % 2 eq 0
+      let rise_min = min(rise_min, delay)
+      let rise_max = max(rise_max, delay)
+      let rise_sum = rise_sum + delay
+      let rise_count = rise_count + 1
+    else
+      let fall_min = min(fall_min, delay)
+      let fall_max = max(fall_max, delay)
+      let fall_sum = fall_sum + delay
+      let fall_count = fall_count + 1
+    end
+  end
+  let k = k + 1
+end
+let spread_ps = 1e12*max(rise_max - rise_min, fall_max - fall_min)
+let asymmetry_ps = 1e12*abs(rise_sum/rise_count - fall_sum/fall_count)
 
 * comparator decision time at 10 uV, from the rising clock edge
 meas tran edge1 when v(clk)=$&half rise=2
-meas tran edge2 when v(clk)=$&half rise=3
+meas tran edge2 when v(clk)=$&half rise=4
 meas tran regen1 when v(xcore.decision)=$&half td=$&edge1 cross=1
 meas tran regen2 when v(xcore.decision_b)=$&half td=$&edge2 cross=1
 let t_regen_10uv_ps = 1e12*max(regen1 - edge1, regen2 - edge2)
+let regen_resolved = t_regen_10uv_ps lt 62500
 
-* hold race at 100 mV: latch closed when gclk is high and gclk_b low
-meas tran edge9 when v(clk)=$&half rise=10
-meas tran edge10 when v(clk)=$&half rise=11
+* hold race at 100 mV, the latches count as closed once gclk is high and gclk_b low
+meas tran edge9 when v(clk)=$&half rise=18
+meas tran edge10 when v(clk)=$&half rise=20
 meas tran shut9 when v(xcore.gclk)=$&high td=$&edge9 rise=1
 meas tran shut9b when v(xcore.gclk_b)=$&low td=$&edge9 fall=1
 meas tran shut10 when v(xcore.gclk)=$&high td=$&edge10 rise=1
@@ -115,7 +154,11 @@ let hold_margin_ps = 1e12*min(margin9, margin10)
 
 echo "spread_ps = $&spread_ps"
 echo "asymmetry_ps = $&asymmetry_ps"
-echo "t_regen_10uv_ps = $&t_regen_10uv_ps"
+echo "unresolved_cases = $&unresolved_cases"
+* printed only when both 10 uV decisions came at their own edge
+if regen_resolved
+  echo "t_regen_10uv_ps = $&t_regen_10uv_ps"
+end
 echo "hold_margin_ps = $&hold_margin_ps"
 .endc
 .end

@@ -19,8 +19,8 @@ rphoto iin 0 1g
 xbias vdd 0 vdd ib1 ib2 ib3 ib4 ib5 furca_bias
 xdivider vdd 0 vref vcm vcal vdd furca_refdiv
 xfollower vdd 0 vcm vcmb vcmb ib4 vdd furca_ota
-xint1 vdd 0 vcm iin sum1 y1 sum2 ib1 vdd 0 0 vdd vdd vdd 0 furca_int1
-xresonator vdd 0 vcm vcmb y2 sum1 ib3 vdd furca_resonator
+xint1 vdd 0 vcm iin sum1 y1 y1 sum2 ib1 vdd 0 0 vdd vdd vdd 0 furca_int1
+xresonator vdd 0 vcm vcmb y2 sum1 inverted inverted ib3 vdd furca_resonator
 xdac vdd 0 iref vdd s1 s1b s2 s2b s3 s3b sum1 sum2 cmp vcmb furca_dac
 rdc sum1 y1 10meg
 

@@ -24,9 +24,9 @@ rpd iin 0 1g
 isig iin 0 dc 0 ac 1n
 
 * loop filter at code 7
-xint1 vdd 0 vcm iin sum1 y1 sum2 ibias1 en off off vdd vdd vdd off furca_int1
-xint2 vdd 0 vcm y1 sum2 y2 cmp ibias2 en off vdd vdd vdd off furca_int2
-xres vdd 0 vcm vcmb y2 sum1 ibiasr en furca_resonator
+xint1 vdd 0 vcm iin sum1 y1 y1 sum2 ibias1 en off off vdd vdd vdd off furca_int1
+xint2 vdd 0 vcm y1 sum2 y2 y2 cmp ibias2 en off vdd vdd vdd off furca_int2
+xres vdd 0 vcm vcmb y2 sum1 inverted inverted ibiasr en furca_resonator
 xfol vdd 0 vcm vcmb vcmb ibiasf en furca_ota
 
 * dac and comparator loads

@@ -1,4 +1,5 @@
-Furca integrator 1 loop gain at the trim extremes, in reset and at the end of the calibration ramp
+Furca integrator 1 loop gain at the trim extremes, in both resets and at the end of the calibration ramp
+.include $ROOT/spice/furca_int1.spice
 .include $ROOT/spice/furca_resonator.spice
 
 vsup vdd 0 {vdd}
@@ -11,20 +12,10 @@ ibiasr ibiasr 0 10u
 rbiasr ibiasr 0 10meg
 ven en 0 {vdd}
 
-* integrator 1 rebuilt around the probe, because its loop has no port where a probe can go
-xota vdd 0 vcm sum ota ibias en furca_ota
+* integrator 1 with the probe between its OTA and its output
+xint1 vdd 0 vcm iin sum out ota sum2 ibias en rst cal t0 t1 t2 t3 furca_int1
 vprobe ota out 0 ac 0
 iprobe 0 ota 0 ac 0
-xtrim sum out vcm t0 t1 t2 t3 vdd 0 furca_trim1
-xmrn sum rst out 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrp sum rstb out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsn iin vdd sum 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsp iin 0 sum vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpn iin 0 parked 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpp iin vdd parked vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrpark parked sum2 0 sky130_fd_pr__res_high_po w=0.69 l=62.6
-cw_sum sum 0 20f
-cw_out out 0 20f
 
 * dc feedback and level shift that set the operating point, open above a few hertz
 lhold out hold 1g
@@ -36,7 +27,7 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vrst rst 0 0
-vrstb rstb 0 {vdd}
+vcal cal 0 0
 
 * photodiode and main dac
 cpd iin 0 2p
@@ -46,7 +37,7 @@ cdac sum 0 50f
 * resonator leg from a held y2, vcmb from the follower
 vy2 y2 0 0.7
 vcmb vcmb 0 0.7
-xres vdd 0 vcm vcmb y2 sum ibiasr en furca_resonator
+xres vdd 0 vcm vcmb y2 sum inverted inverted ibiasr en furca_resonator
 
 * integrator 2 summing node and comparator mux
 xr2 out sum2 0 sky130_fd_pr__res_high_po w=0.69 l=131.6
@@ -54,9 +45,9 @@ vsum2 sum2 0 0.7
 cmux out 0 30f
 
 .control
-save ota out sum vcm ibias xota.tail vdd vprobe#branch
+save ota out sum vcm ibias xint1.xota.tail vdd vprobe#branch
 op
-let vsd = v(vdd) - v(xota.tail)
+let vsd = v(vdd) - v(xint1.xota.tail)
 echo "tail_vsd_v = $&vsd"
 let vbias = v(ibias)
 echo "ibias_v = $&vbias"
@@ -115,7 +106,6 @@ set gain2 = $&gain_code15_db
 * reset, code 7
 alter vt3 dc = 0
 alter vrst dc = $vdv
-alter vrstb dc = 0
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 1e3 1e10
@@ -138,9 +128,32 @@ let gain_reset_db = gain_reset[0]
 echo "gain_reset_db = $&gain_reset_db"
 set gain3 = $&gain_reset_db
 
-* integrating at the end of the calibration ramp, y1 held 0.45 V below vcm, code 7
+* reset in calibration, code 7, photodiode parked, strong reset switch on
+alter vcal dc = $vdv
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 40 1e3 1e10
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1e3 1e10
+let t = -1/(1 - 1/(2*(ac7.i(vprobe)*ac8.v(ota) - ac7.v(ota)*ac8.i(vprobe)) + ac7.v(ota) + ac8.i(vprobe)))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf_calreset_hz when tdb=0 fall=last
+meas ac phase_calreset_deg find tph when tdb=0 fall=last
+let pm_calreset = 180 + phase_calreset_deg
+let ugf_calreset_mhz = ugf_calreset_hz/1e6
+echo "pm_calreset_deg = $&pm_calreset"
+echo "ugf_calreset_mhz = $&ugf_calreset_mhz"
+set pm4 = $&pm_calreset
+set ugf4 = $&ugf_calreset_mhz
+let gain_calreset = db(ac7.v(ota)/(ac7.v(sum) - ac7.v(vcm)))
+let gain_calreset_db = gain_calreset[0]
+echo "gain_calreset_db = $&gain_calreset_db"
+set gain4 = $&gain_calreset_db
+
+* integrating at the end of the calibration ramp, y1 held 0.45 V below vcm, code 7, photodiode parked
 alter vrst dc = 0
-alter vrstb dc = $vdv
 alter vhold dc = -0.45
 op
 let yramp = v(out)
@@ -151,7 +164,7 @@ ac dec 40 1e3 1e10
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 1e3 1e10
-let t = -1/(1 - 1/(2*(ac7.i(vprobe)*ac8.v(ota) - ac7.v(ota)*ac8.i(vprobe)) + ac7.v(ota) + ac8.i(vprobe)))
+let t = -1/(1 - 1/(2*(ac9.i(vprobe)*ac10.v(ota) - ac9.v(ota)*ac10.i(vprobe)) + ac9.v(ota) + ac10.i(vprobe)))
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf_ramp_hz when tdb=0 fall=last
@@ -160,17 +173,17 @@ let pm_ramp = 180 + phase_ramp_deg
 let ugf_ramp_mhz = ugf_ramp_hz/1e6
 echo "pm_ramp_deg = $&pm_ramp"
 echo "ugf_ramp_mhz = $&ugf_ramp_mhz"
-set pm4 = $&pm_ramp
-set ugf4 = $&ugf_ramp_mhz
-let gain_ramp = db(ac7.v(ota)/(ac7.v(sum) - ac7.v(vcm)))
+set pm5 = $&pm_ramp
+set ugf5 = $&ugf_ramp_mhz
+let gain_ramp = db(ac9.v(ota)/(ac9.v(sum) - ac9.v(vcm)))
 let gain_ramp_db = gain_ramp[0]
 echo "gain_ramp_db = $&gain_ramp_db"
-set gain4 = $&gain_ramp_db
+set gain5 = $&gain_ramp_db
 
 * worst case
-compose pms values $pm1 $pm2 $pm3 $pm4
-compose ugfs values $ugf1 $ugf2 $ugf3 $ugf4
-compose gains values $gain1 $gain2 $gain3 $gain4
+compose pms values $pm1 $pm2 $pm3 $pm4 $pm5
+compose ugfs values $ugf1 $ugf2 $ugf3 $ugf4 $ugf5
+compose gains values $gain1 $gain2 $gain3 $gain4 $gain5
 let pm_deg = vecmin(pms)
 let ugf_mhz = vecmin(ugfs)
 let gain_db = vecmin(gains)

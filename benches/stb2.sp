@@ -1,5 +1,6 @@
 Furca integrator 2 loop gain at the trim extremes, in reset with the photodiode parked and at the ends of the swing
 .include $ROOT/spice/furca_int1.spice
+.include $ROOT/spice/furca_int2.spice
 .include $ROOT/spice/furca_resonator.spice
 
 vsup vdd 0 {vdd}
@@ -15,23 +16,16 @@ rbiasr ibiasr 0 10meg
 ven en 0 {vdd}
 
 * integrator 1 in reset drives y1 and parks the photodiode on demand
-xint1 vdd 0 vcm iin sum1 y1 sum ibias1 en vdd cal vdd vdd vdd 0 furca_int1
+xint1 vdd 0 vcm iin sum1 y1 y1 sum ibias1 en vdd cal vdd vdd vdd 0 furca_int1
 cpd iin 0 2p
 rpd iin 0 1g
 cdac1 sum1 0 50f
 vcal cal 0 0
 
-* integrator 2 rebuilt around the probe, because its loop has no port where a probe can go
-xr2 y1 sum 0 sky130_fd_pr__res_high_po w=0.69 l=131.6
-xota vdd 0 vcm sum ota ibias en furca_ota
+* integrator 2 with the probe between its OTA and its output
+xint2 vdd 0 vcm y1 sum out ota cmp ibias en rst t0 t1 t2 t3 furca_int2
 vprobe ota out 0 ac 0
 iprobe 0 ota 0 ac 0
-xtrim sum out vcm t0 t1 t2 t3 vdd 0 furca_trim2
-xr3 out cmp 0 sky130_fd_pr__res_high_po w=0.69 l=211.2
-xmrn sum rst out 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrp sum rstb out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_sum sum 0 15f
-cw_out out 0 20f
 
 * dc feedback and level shift that set the operating point, open above a few hertz
 lhold out hold 1g
@@ -43,19 +37,18 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vrst rst 0 0
-vrstb rstb 0 {vdd}
 
 * dac2, comparator with the direct dac, resonator input
 cdac2 sum 0 50f
 ccmp cmp 0 20f
 cdirect cmp 0 30f
 vcmb vcmb 0 0.7
-xres vdd 0 vcm vcmb out sum1 ibiasr en furca_resonator
+xres vdd 0 vcm vcmb out sum1 inverted inverted ibiasr en furca_resonator
 
 .control
-save ota out sum vcm xota.tail vdd vprobe#branch
+save ota out sum vcm xint2.xota.tail vdd vprobe#branch
 op
-let vsd = v(vdd) - v(xota.tail)
+let vsd = v(vdd) - v(xint2.xota.tail)
 echo "tail_vsd_v = $&vsd"
 set vdv = $&v(vdd)
 
@@ -112,7 +105,6 @@ set gain2 = $&gain_code15_db
 * reset, code 7, photodiode parked
 alter vt3 dc = 0
 alter vrst dc = $vdv
-alter vrstb dc = 0
 alter vcal dc = $vdv
 alter vprobe acmag=1
 alter iprobe acmag=0
@@ -138,7 +130,6 @@ set gain3 = $&gain_reset_db
 
 * integrating at the ends of the swing, code 7
 alter vrst dc = 0
-alter vrstb dc = $vdv
 alter vcal dc = 0
 
 * y2 held 0.45 V above vcm

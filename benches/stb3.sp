@@ -13,19 +13,12 @@ ibres ibres 0 10u
 rbres ibres 0 10meg
 ven en 0 {vdd}
 
-* resonator inverter rebuilt around the probe, with y2 held and the tee into a held summing node
+* resonator with the probe between its inverter's OTA and the inverter output, y2 held and the
+* tee into a held summing node
 vy2 y2 0 0.7
-xrin y2 inv 0 sky130_fd_pr__res_high_po w=0.35 l=250.3
-xrfb inv neg 0 sky130_fd_pr__res_high_po w=0.35 l=250.3
-xcin y2 inv sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82
-xcfb inv neg sky130_fd_pr__cap_mim_m3_1 w=4.82 l=4.82
-xinv vdd 0 vcm inv oinv ibinv en furca_ota
+xinv vdd 0 vcm vcmbh y2 sum1h oinv neg ibinv en furca_resonator
 vprinv oinv neg 0 ac 0
 iprinv 0 oinv 0 ac 0
-xrleg neg tee 0 sky130_fd_pr__res_high_po w=0.35 l=250.3
-xrsh tee vcmbh 0 sky130_fd_pr__res_high_po w=0.69 l=9.73
-xrout tee sum1h 0 sky130_fd_pr__res_high_po w=0.35 l=2511.6
-cw_neg neg 0 10f
 vcmbh vcmbh 0 0.7
 vsum1h sum1h 0 0.7
 cmux y2 0 20f
@@ -34,16 +27,16 @@ cmux y2 0 20f
 xfol vdd 0 vcm vcmb ofol ibfol en furca_ota
 vprfol ofol vcmb 0 ac 0
 iprfol 0 ofol 0 ac 0
-xres vdd 0 vcm vcmb y2 sum1h ibres en furca_resonator
+xres vdd 0 vcm vcmb y2 sum1h inverted inverted ibres en furca_resonator
 cref vcmb 0 0.3p
 cw_vcmb vcmb 0 30f
 idump 0 vcmb 3u
 rdump vcmb 0 100meg
 
 .control
-save oinv neg ofol vcmb xinv.tail xfol.tail vdd vprinv#branch vprfol#branch
+save oinv neg ofol vcmb xinv.xota.tail xfol.tail vdd vprinv#branch vprfol#branch
 op
-let vsd_inv = v(vdd) - v(xinv.tail)
+let vsd_inv = v(vdd) - v(xinv.xota.tail)
 let vsd_fol = v(vdd) - v(xfol.tail)
 let vsd = min(vsd_inv, vsd_fol)
 echo "tail_vsd_v = $&vsd"

@@ -28,9 +28,9 @@ proc ngspice::inline {path root {depth 0}} {
 proc ngspice::body {path root folder} {
     set lines [split [ngspice::inline $path $root] "\n"]
     set text [join [lrange $lines 1 end] "\n"]
-    set pattern {sim_args\s*=\s*\[\s*"([^"]+)"}
+    set pattern {sim_args\s*=\s*\[\s*"(/[^"]+)"}
     while {[regexp $pattern $text -> image]} {
-        set link [file join $folder cosim_[file tail $image]]
+        set link [file join $folder cosim_[string tolower [file tail $image]]]
         file delete $link
         file link -symbolic $link $image
         regsub $pattern $text "sim_args=\[\"./[file tail $link]\"" text
@@ -43,8 +43,8 @@ proc ngspice::simulate {name path root folder header netlist {params {}}} {
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
     puts $handle "* $name"
-    puts $handle ".include \"$header\""
-    puts $handle ".include \"$netlist\""
+    puts $handle ".include \"[file normalize $header]\""
+    puts $handle ".include \"[file normalize $netlist]\""
     puts $handle [ngspice::body $path $root $folder]
     foreach {key value} $params {
         puts $handle ".param $key=$value"

@@ -9,8 +9,9 @@ xref_upper iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as
 cw_iref iref vss 20f
 
 * turnaround
-* ten times the reference, so the pmos gate line recovers from vdd within the bias phase
-* ten copies of the reference pair, repeated so each draws its own mismatch
+* four times the reference, so the pmos gate line recovers from vdd within the bias phase
+* a larger ratio puts more gate area on iref, whose kick at turn-on then outlasts the gate line slew
+* copies of the reference pair, repeated so each draws its own mismatch
 xturn_mirror1 turn_mid_n iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
 xturn_mirror2 turn_mid_n iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
 xturn_mirror3 turn_mid_n iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
@@ -20,9 +21,9 @@ xturn_upper2 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5
 xturn_upper3 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 xturn_upper4 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 xturn_enable pcas en turn_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.4 V at 10 uA sets the source devices' vsd
+* 62 kohm, 0.25 V at 4 uA, keeps the turnaround cascode saturated at the fast corner
 xturn_res pgate pcas vss sky130_fd_pr__res_high_po w=0.5 l=95
-* ten copies of the 1 uA unit cell
+* copies of the 1 uA unit cell
 xturn_cascode1 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 xturn_cascode2 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 xturn_cascode3 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
@@ -31,7 +32,7 @@ xturn_diode1 turn_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad
 xturn_diode2 turn_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 xturn_diode3 turn_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 xturn_diode4 turn_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-* long, so its leakage at 85 C stays far below the 10 uA branch
+* long, so its leakage at 85 C stays far below the 4 uA branch
 xpgate_off pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_pgate pgate vss 100f
 cw_pcas pcas vss 50f

@@ -1,8 +1,9 @@
-.subckt furca_int2 vdd vss vcm in sum out cmp ibias en rst t0 t1 t2 t3
+.subckt furca_int2 vdd vss vcm in sum out drive cmp ibias en rst t0 t1 t2 t3
 
 * 62.5 kOhm
 xr2 in sum vss sky130_fd_pr__res_high_po w=0.69 l=131.6
-xota vdd vss vcm sum out ibias en furca_ota
+* drive is the OTA output, joined to out one level up, so that a stability bench can probe the loop
+xota vdd vss vcm sum drive ibias en furca_ota
 xtrim sum out vcm t0 t1 t2 t3 vdd vss furca_trim2
 * 100 kOhm
 xr3 out cmp vss sky130_fd_pr__res_high_po w=0.69 l=211.2

@@ -23,9 +23,9 @@ xdivider vdd vss vref vcm vcal en_a furca_refdiv
 xfollower vdd vss vcm vcmb vcmb ib4 en_a furca_ota
 
 * loop filter
-xint1 vdd vss vcm iin sum1 y1 sum2 ib1 en_a rst1_a cal_a t0_a t1_a t2_a t3_a furca_int1
-xint2 vdd vss vcm y1 sum2 y2 cmp ib2 en_a rst2_a t0_a t1_a t2_a t3_a furca_int2
-xresonator vdd vss vcm vcmb y2 sum1 ib3 en_a furca_resonator
+xint1 vdd vss vcm iin sum1 y1 y1 sum2 ib1 en_a rst1_a cal_a t0_a t1_a t2_a t3_a furca_int1
+xint2 vdd vss vcm y1 sum2 y2 y2 cmp ib2 en_a rst2_a t0_a t1_a t2_a t3_a furca_int2
+xresonator vdd vss vcm vcmb y2 sum1 inverted inverted ib3 en_a furca_resonator
 
 * quantizer and feedback
 xcore vdd vss clk_a en_a cal_a force_a cmp vcmb y1 vcal bit dec s1 s1b s2 s2b s3 s3b furca_core

@@ -65,3 +65,15 @@ def test_a_deck_that_ngspice_rejects_fails(run_tcl, tmp_path):
     script = f"ngspice::simulate broken {deck} {tmp_path} {tmp_path} {tmp_path / 'header.spice'} {tmp_path / 'cells.spice'}\n"
     code, _, err = run_tcl(script, "ngspice.tcl")
     assert code != 0
+
+
+def test_the_cosimulation_image_is_linked_once(run_tcl, tmp_path):
+    image = tmp_path / "Image"
+    image.write_text("")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f'title\n.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/Image"]\n')
+    code, out, err = run_tcl(f"puts [ngspice::body {deck} {tmp_path} {tmp_path}]\n", "ngspice.tcl")
+    assert code == 0, err
+    assert 'sim_args=["./cosim_image"]' in out
+    assert (tmp_path / "cosim_image").resolve() == image
+    assert len(list(tmp_path.glob("cosim_*"))) == 1

@@ -24,7 +24,7 @@ wake: logic
 
 $(PYTHON):
 	$(SYSTEM_PYTHON) -m venv build/venv
-	build/venv/bin/pip install --quiet pytest numpy scipy
+	build/venv/bin/pip install --quiet pytest
 
 test: logic $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-main dac charge per one, isolated and in a run
+Furca main DAC charge per one, isolated and in a run of ones
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -58,7 +58,7 @@ meas tran pin_voltage find v(iref) at=1.5u
 let pin_current = 1u - pin_voltage/10meg
 let isolated_ps = 1e12*(charge_isolated/pin_current - 125n)
 let run_ps = 1e12*(charge_run/(2*pin_current) - 125n)
-let isi_ps = isolated_ps - run_ps
+let isi_ps = abs(isolated_ps - run_ps)
 echo "isolated_ps = $&isolated_ps"
 echo "run_ps = $&run_ps"
 echo "isi_ps = $&isi_ps"

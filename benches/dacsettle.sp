@@ -1,4 +1,4 @@
-main dac settling after power-down
+Furca main DAC settling after power-down
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

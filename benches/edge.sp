@@ -1,4 +1,4 @@
-comparator core and dac edge timing across inputs
+Furca comparator core and DAC edge timing across inputs
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -16,11 +16,13 @@ rforce force_src force 50
 * differential input, stepped 5 ns after each rising edge
 * each amplitude (10 uV, 100 uV, 1 mV, 10 mV, 100 mV) is applied with both signs, each time after 100 mV of the other sign
 vcmp cmp_src 0 pwl(0n 0.750000 105n 0.750000 106n 0.699995 230n 0.699995 231n 0.650000 355n 0.650000 356n 0.700005 480n 0.700005 481n 0.750000 605n 0.750000 606n 0.699950 730n 0.699950 731n 0.650000 855n 0.650000 856n 0.700050 980n 0.700050 981n 0.750000 1105n 0.750000 1106n 0.699500 1230n 0.699500 1231n 0.650000 1355n 0.650000 1356n 0.700500 1480n 0.700500 1481n 0.750000 1605n 0.750000 1606n 0.695000 1730n 0.695000 1731n 0.650000 1855n 0.650000 1856n 0.705000 1980n 0.705000 1981n 0.750000 2105n 0.750000 2106n 0.650000 2355n 0.650000 2356n 0.750000)
+* both inputs see 100 kohm, so the strongarm kick stays common mode
 rcmp cmp_src cmp 100k
 ccmp cmp 0 50f
 vref ref_src 0 pwl(0n 0.650000 105n 0.650000 106n 0.700005 230n 0.700005 231n 0.750000 355n 0.750000 356n 0.699995 480n 0.699995 481n 0.650000 605n 0.650000 606n 0.700050 730n 0.700050 731n 0.750000 855n 0.750000 856n 0.699950 980n 0.699950 981n 0.650000 1105n 0.650000 1106n 0.700500 1230n 0.700500 1231n 0.750000 1355n 0.750000 1356n 0.699500 1480n 0.699500 1481n 0.650000 1605n 0.650000 1606n 0.705000 1730n 0.705000 1731n 0.750000 1855n 0.750000 1856n 0.695000 1980n 0.695000 1981n 0.650000 2105n 0.650000 2106n 0.750000 2355n 0.750000 2356n 0.650000)
 rref ref_src ref 100k
 cref ref 0 50f
+* y1 and vcal at one level, because the off mux gates otherwise unbalance the inputs by tens of uV
 vy1 y1_src 0 0.4
 ry1 y1_src y1 1k
 vvcal vcal_src 0 0.4

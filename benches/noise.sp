@@ -31,8 +31,13 @@ vcmp cmp 0 0.7
 rb5 ib5 vdd 20k
 rb2 ib2 vdd 20k
 
-* switch drivers for the main DAC on and the others dumping
-.include $ROOT/benches/dac_state_on.inc
+* switch gates, low steers a cell: the main DAC into sum1, the others into the dump
+vs1 s1 0 0
+vs1b s1b 0 {vdd}
+vs2 s2 0 {vdd}
+vs2b s2b 0 0
+vs3 s3 0 {vdd}
+vs3b s3b 0 0
 
 .control
 noise v(y1) iphoto dec 20 100 62.5k

@@ -1,4 +1,4 @@
-furca bias and reference divider start-up
+Furca bias and reference divider start-up
 
 .include $ROOT/spice/furca_bias.spice
 .include $ROOT/spice/furca_refdiv.spice

@@ -74,7 +74,7 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - The PMOS gate line recovers from vdd through 1 uA in 2.3 to 5.3 us, so the MSB ramp runs short.
      - blocks k1_trimmed at fast
      - The mirror settles to 0.2% within the 16-cycle bias phase.
-     - ``dacsettle`` (dac_settle row), k1_trimmed at every corner.
+     - ``dacsettle`` (dac_settle row) and k1_trimmed at every corner.
    * - 10
      - Integrator 2 in reset with the parked photodiode
      - 2.3 pF on the summing node with C2 across the reset switch drops the phase margin to 41 to 50 degrees.
@@ -102,7 +102,8 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
        into integrator 2, moves the NTF zeros off the unit circle and costs about 5 dB.
      - blocks sndr_model
      - The shunt returns to vcmb, the buffered copy of vcm.
-     - ``stb3`` (follower configuration). A transient run that shows vcm free of y2 is not built yet.
+     - ``stb3`` (follower configuration), and ``wake``, whose vcm_ripple row bounds the divider tap's ripple
+       while converting.
    * - 14
      - Power-down needs a clock
      - With enable synchronised by two plain flops, lowering enable while stopping the clock leaves the

@@ -56,11 +56,11 @@ xcomp_clk_nand_na comp_clk_b comp_delay2 comp_clk_nand_stack vss sky130_fd_pr__n
 xcomp_clk_nand_nb comp_clk_nand_stack window_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * evaluation window
-* the strongarm resets about 14 ns after the rising edge instead of at the falling edge, so its reset kick
-* decays through the 100 kohm input source for 110 ns before the next decision
+* the strongarm resets soon after its decision instead of at the falling edge, so its reset kick
+* decays through the 100 kohm input source for 100 ns before the next decision
 xwindow_drive_p window_start gclk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwindow_drive_n window_start gclk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 200 kohm and 100 fF end the evaluation about 14 ns after the edge
+* 200 kohm and 100 fF end the evaluation 15 to 25 ns after the edge
 xwindow_res window_start window_rc vss sky130_fd_pr__res_high_po w=0.35 l=215
 xwindow_cap window_rc vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xwindow_inv1_p window_late window_rc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,6 +82,9 @@ xsa_reset_op out_p comp_clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 
 xsa_reset_on out_n comp_clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsa_reset_dp drain_p comp_clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsa_reset_dn drain_n comp_clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Hold the tail at vss in reset. Left floating it was pushed below -2 V by the drains' reset and
+* started each decision from another level, which kicked the gates by tens of mV.
+xsa_reset_tail tail comp_clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sr latch
 * high threshold, so these inverters stay still while the strongarm is near balance

@@ -2,67 +2,315 @@
 * a low sN gate steers cell N into outN and a low sNb gate into dump
 
 * reference diode
-* 0.2 uA a finger, long for matching
-xref_diode ref_mid iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
-* sixteen times the lower w/l, so both lower devices of each mirror see the same vds
-xref_upper iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+* every mirror is built from one nmos unit of 0.1 uA and one pmos unit of 0.2 uA, repeated as
+* separate instances, because the models scale corner shifts with each instance's total width
+* lower units long for matching, upper units sixteen times their w/l, so that every lower unit sees the same vds
+* the precise mirrors carry source resistors of about 0.15 V (nmos) and 0.25 V (pmos), which
+* divide the threshold mismatch of the units by about four and leave the poly ratio to set the current
+xref_lower1 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower2 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower3 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower4 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower5 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower6 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower7 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower8 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower9 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower10 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_upper1 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_upper2 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_upper3 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_upper4 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_upper5 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_upper6 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_upper7 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_upper8 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_upper9 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_upper10 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 150 kohm at 1 uA, four series segments of the 37.5 kohm unit
+xref_res1 ref_source ref_res1 vss sky130_fd_pr__res_high_po w=1 l=118
+xref_res2 ref_res1 ref_res2 vss sky130_fd_pr__res_high_po w=1 l=118
+xref_res3 ref_res2 ref_res3 vss sky130_fd_pr__res_high_po w=1 l=118
+xref_res4 ref_res3 vss vss sky130_fd_pr__res_high_po w=1 l=118
 cw_iref iref vss 20f
 
 * turnaround
-* four times the reference, so the pmos gate line recovers from vdd within the bias phase
+* 4 uA, so the pmos gate line recovers from vdd within the bias phase
 * a larger ratio puts more gate area on iref, whose kick at turn-on then outlasts the gate line slew
-* copies of the reference pair, repeated so each draws its own mismatch
-xturn_mirror1 turn_mid_n iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
-xturn_mirror2 turn_mid_n iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
-xturn_mirror3 turn_mid_n iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
-xturn_mirror4 turn_mid_n iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
-xturn_upper1 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xturn_upper2 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xturn_upper3 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xturn_upper4 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xturn_lower1 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower2 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower3 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower4 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower5 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower6 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower7 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower8 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower9 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower10 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower11 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower12 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower13 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower14 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower15 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower16 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower17 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower18 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower19 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower20 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower21 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower22 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower23 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower24 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower25 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower26 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower27 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower28 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower29 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower30 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower31 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower32 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower33 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower34 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower35 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower36 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower37 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower38 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower39 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower40 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_upper1 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper2 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper3 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper4 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper5 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper6 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper7 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper8 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper9 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper10 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper11 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper12 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper13 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper14 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper15 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper16 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper17 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper18 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper19 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper20 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper21 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper22 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper23 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper24 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper25 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper26 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper27 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper28 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper29 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper30 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper31 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper32 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper33 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper34 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper35 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper36 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper37 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper38 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper39 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_upper40 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 37.5 kohm, four parallel strings of the reference resistor
+xturn_res_n1_1 turn_source_n turn_res_n1_1 vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n1_2 turn_res_n1_1 turn_res_n1_2 vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n1_3 turn_res_n1_2 turn_res_n1_3 vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n1_4 turn_res_n1_3 vss vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n2_1 turn_source_n turn_res_n2_1 vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n2_2 turn_res_n2_1 turn_res_n2_2 vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n2_3 turn_res_n2_2 turn_res_n2_3 vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n2_4 turn_res_n2_3 vss vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n3_1 turn_source_n turn_res_n3_1 vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n3_2 turn_res_n3_1 turn_res_n3_2 vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n3_3 turn_res_n3_2 turn_res_n3_3 vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n3_4 turn_res_n3_3 vss vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n4_1 turn_source_n turn_res_n4_1 vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n4_2 turn_res_n4_1 turn_res_n4_2 vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n4_3 turn_res_n4_2 turn_res_n4_3 vss sky130_fd_pr__res_high_po w=1 l=118
+xturn_res_n4_4 turn_res_n4_3 vss vss sky130_fd_pr__res_high_po w=1 l=118
 xturn_enable pcas en turn_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 62 kohm, 0.25 V at 4 uA, keeps the turnaround cascode saturated at the fast corner
-xturn_res pgate pcas vss sky130_fd_pr__res_high_po w=0.5 l=95
-* copies of the 1 uA unit cell
-xturn_cascode1 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xturn_cascode2 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xturn_cascode3 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xturn_cascode4 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xturn_diode1 turn_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xturn_diode2 turn_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xturn_diode3 turn_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xturn_diode4 turn_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-* long, so its leakage at 85 C stays far below the 4 uA branch
+* 41 kohm, 0.17 V at 4 uA, keeps the turnaround cascode saturated at the fast corner and the nmos turnaround at the slow one
+xturn_res pgate pcas vss sky130_fd_pr__res_high_po w=0.5 l=65
+xturn_cascode1 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode2 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode3 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode4 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode5 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode6 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode7 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode8 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode9 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode10 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode11 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode12 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode13 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode14 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode15 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode16 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode17 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode18 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode19 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_cascode20 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode1 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode2 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode3 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode4 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode5 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode6 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode7 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode8 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode9 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode10 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode11 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode12 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode13 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode14 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode15 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode16 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode17 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode18 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode19 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_diode20 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 62.5 kohm, four parallel strings of the main cell resistor
+xturn_res_p1_1 vdd turn_res_p1_1 vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p1_2 turn_res_p1_1 turn_res_p1_2 vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p1_3 turn_res_p1_2 turn_res_p1_3 vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p1_4 turn_res_p1_3 turn_source vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p2_1 vdd turn_res_p2_1 vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p2_2 turn_res_p2_1 turn_res_p2_2 vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p2_3 turn_res_p2_2 turn_res_p2_3 vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p2_4 turn_res_p2_3 turn_source vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p3_1 vdd turn_res_p3_1 vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p3_2 turn_res_p3_1 turn_res_p3_2 vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p3_3 turn_res_p3_2 turn_res_p3_3 vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p3_4 turn_res_p3_3 turn_source vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p4_1 vdd turn_res_p4_1 vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p4_2 turn_res_p4_1 turn_res_p4_2 vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p4_3 turn_res_p4_2 turn_res_p4_3 vdd sky130_fd_pr__res_high_po w=1 l=197
+xturn_res_p4_4 turn_res_p4_3 turn_source vdd sky130_fd_pr__res_high_po w=1 l=197
+* long, so its leakage at 85 C stays far below the turnaround current
 xpgate_off pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_pgate pgate vss 100f
 cw_pcas pcas vss 50f
 
 * main cell, 1 uA
-xmain_source main_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xmain_cascode main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+* 250 kohm, four series segments of w 1 for 0.13% matching
+xmain_res1 vdd main_res1 vdd sky130_fd_pr__res_high_po w=1 l=197
+xmain_res2 main_res1 main_res2 vdd sky130_fd_pr__res_high_po w=1 l=197
+xmain_res3 main_res2 main_res3 vdd sky130_fd_pr__res_high_po w=1 l=197
+xmain_res4 main_res3 main_source vdd sky130_fd_pr__res_high_po w=1 l=197
+xmain_source1 main_mid pgate main_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmain_source2 main_mid pgate main_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmain_source3 main_mid pgate main_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmain_source4 main_mid pgate main_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmain_source5 main_mid pgate main_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmain_cascode1 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmain_cascode2 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmain_cascode3 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmain_cascode4 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmain_cascode5 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmain_switch out1 s1 main_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmain_dump dump s1b main_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dac2 cell, 1.6 uA
-xdac2_source dac2_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
-xdac2_cascode dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+* 156 kohm, narrow, because 10% is enough here
+xdac2_res vdd dac2_source vdd sky130_fd_pr__res_high_po w=0.5 l=245.6
+xdac2_source1 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_source2 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_source3 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_source4 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_source5 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_source6 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_source7 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_source8 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_cascode1 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_cascode2 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_cascode3 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_cascode4 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_cascode5 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_cascode6 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_cascode7 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_cascode8 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac2_switch out2 s2 dac2_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac2_dump dump s2b dac2_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dac2 offset sink, 0.8 uA
-xdac2_sink dac2_sink_mid iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-xdac2_sink_upper dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xdac2_sink_lower1 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdac2_sink_lower2 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdac2_sink_lower3 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdac2_sink_lower4 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdac2_sink_lower5 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdac2_sink_lower6 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdac2_sink_lower7 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdac2_sink_lower8 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdac2_sink_upper1 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac2_sink_upper2 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac2_sink_upper3 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac2_sink_upper4 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac2_sink_upper5 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac2_sink_upper6 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac2_sink_upper7 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac2_sink_upper8 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 187 kohm, narrow, because 10% is enough here
+xdac2_sink_res dac2_sink_source vss vss sky130_fd_pr__res_high_po w=0.5 l=295.2
 xdac2_sink_enable out2 en dac2_sink_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * direct cell, 1 uA
 * no cascode, so the cell still sources its current with out3 at 1.17 V and vdd at 1.62 V
-xdirect_source direct_common pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+* 250 kohm, narrow, because 10% is enough here
+xdirect_res vdd direct_source vdd sky130_fd_pr__res_high_po w=0.5 l=393.8
+xdirect_source1 direct_common pgate direct_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdirect_source2 direct_common pgate direct_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdirect_source3 direct_common pgate direct_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdirect_source4 direct_common pgate direct_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdirect_source5 direct_common pgate direct_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdirect_switch out3 s3 direct_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdirect_dump dump s3b direct_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * direct offset sink, 0.5 uA
-xdirect_sink direct_sink_mid iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 nf=2 ad=0.725 as=0.725 pd=6.16 ps=6.16
-xdirect_sink_upper direct_sink_d iref direct_sink_mid vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+* mirrored from its own undegenerated diode, so that the sink stays saturated with out3 at 0.23 V
+xdirect_feed_res vdd direct_feed_source vdd sky130_fd_pr__res_high_po w=0.5 l=393.8
+xdirect_feed1 direct_ref pgate direct_feed_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdirect_feed2 direct_ref pgate direct_feed_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdirect_feed3 direct_ref pgate direct_feed_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdirect_feed4 direct_ref pgate direct_feed_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdirect_feed5 direct_ref pgate direct_feed_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdirect_ref_lower1 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_ref_lower2 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_ref_lower3 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_ref_lower4 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_ref_lower5 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_ref_lower6 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_ref_lower7 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_ref_lower8 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_ref_lower9 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_ref_lower10 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_ref_upper1 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_ref_upper2 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_ref_upper3 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_ref_upper4 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_ref_upper5 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_ref_upper6 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_ref_upper7 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_ref_upper8 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_ref_upper9 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_ref_upper10 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_sink_lower1 direct_sink_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_sink_lower2 direct_sink_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_sink_lower3 direct_sink_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_sink_lower4 direct_sink_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_sink_lower5 direct_sink_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdirect_sink_upper1 direct_sink_d direct_ref direct_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_sink_upper2 direct_sink_d direct_ref direct_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_sink_upper3 direct_sink_d direct_ref direct_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_sink_upper4 direct_sink_d direct_ref direct_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdirect_sink_upper5 direct_sink_d direct_ref direct_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdirect_sink_enable out3 en direct_sink_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

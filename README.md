@@ -27,20 +27,58 @@ The control logic (SystemVerilog) synchronises enable, waits for the bias, runs 
 approximation of the shared trim code of both capacitor banks, releases the integrators and decimates
 the bit stream with a sinc-squared filter by 64 into a 13-bit word.
 
+## Ports
+
+The analog top is `furca_modulator` (spice/) and the logic top is `furca_logic` (rtl/).
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | input | 8 MHz, 50% duty cycle |
+| enable | input | asynchronous; low powers the analog down and resets the logic at once |
+| iin | analog | photodiode cathode; the photocurrent leaves the IP here |
+| iref | analog | reference current, 1 uA into the pin |
+| vref | analog | reference voltage, 1.2 V |
+| bit | output | retimed modulator bit |
+| data[12:0] | output | sinc-squared word, 4096 at full scale |
+| data_strobe | output | one clock period high with each new word, every 64 periods |
+| valid | output | calibration done and 16 settling periods passed |
+| trim[3:0] | output | calibration code of both capacitor banks |
+
 ## Results
 
-Every figure below is from a schematic simulation in ngspice of the whole circuit or of the block
-named, with the kit's models, and names the `signoff sim` run that made it. The comparator core is
-not drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet.
+Every figure below comes from `signoff run signoff/furca.toml`, which simulates the schematic netlists
+in ngspice with the kit's models at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and
+capacitors high) and fast (ff, 1.98 V, 85 C, low), and at five fixed-seed mismatch samples at tt where
+the row asks for them. The comparator core is not drawn yet, so no figure comes from an extracted
+layout, and the real-number model is not built yet. Each row gives the worst figure and where it
+occurred.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| 128-cycle sinc2 word at 500 nA, error from half of full scale | 0.20% | 2% | `wake`, tt, schematic |
-| enable to valid | 9.88 us | 12 us | `wake`, tt, schematic |
-| active power | 0.83 mW | 1.6 mW | `wake`, tt, schematic |
-| power-down supply current, clock running | 1.25 uA | 2 uA | `powerdown`, fast at 85 C, schematic |
+| Row | Bench | Worst (schematic) | Where | Limit |
+|---|---|---|---|---|
+| sinc2 word at 500 nA, error from half of full scale | wake | 0.49% | slow | 2% |
+| the same over mismatch | wake | 0.46% | tt, sample 1 | 2% |
+| sinc2 words at 125 nA and 875 nA, error | transfer | 0.17% | tt | 2% |
+| enable to valid | wake | 9.88 us | all corners | 12 us |
+| k1 after trim, error | coefficient | 1.92% | fast | 5% |
+| the same over mismatch | coefficient | 12.8% (missed) | tt, sample 2 | 5% |
+| k1 at code 7, error (reported) | coefficient | 13.8% | fast | none |
+| k2 after trim, error (reported) | coefficient | 11.4% | slow | none |
+| DAC edge movement, 10 uV to 100 mV | edge | 5.7 ps | slow | 20 ps |
+| active power | wake | 0.84 mW | tt | 1.6 mW |
+| power-down current, clock running, 85 C | powerdown | 1.26 uA | fast | 2 uA |
+| integrator 1 phase margin | stb1 | 65.5 deg | fast | 55 deg |
+| integrator 2 phase margin | stb2 | 81.9 deg | fast | 55 deg |
+| resonator inverter phase margin | stb3 | 72.2 deg | fast | 55 deg |
+| bias start-up | startup | 0.17 us | slow | 2 us |
+| input-referred noise, estimated from .noise (stretch) | noise | 0.58 pA/rtHz | fast | 1 pA/rtHz |
 
-The list of rows that are not met yet, with their figures and reasons, is `signoff/pending`.
+The project adds rows of its own for the cases of its design review: the power-down current with the
+clock stopped high, stopped low and never started (at most 20 nA at fast and 85 C), the main DAC's
+pattern-dependent charge (39.7 ps at tt, missed), the edge bench's unresolved 10 uV cases (2 of 10 at
+tt and fast, missed), the DAC settling after enable (1.9 us at slow, against 2 us) and the ripple of
+the divider's vcm tap (1.5 mV at fast, against 2 mV). `signoff/pending` lists every row that is not
+met, with its figure and reason, and every part that is not built yet.
 
 ## Tools
 

@@ -39,6 +39,65 @@ next ramp crossed the threshold early and the search kept bits it should have cl
 A strong reset switch now acts only while rst and cal are both high, when the photodiode is parked
 and the summing node is light, and the search lands on code 2 (k1 0.7% off).
 
+## Comparator core
+
+**Power-down leakage of 0.88 uA at fast and 85 C.** Minimum-length logic pfets leaked about 52 nA per
+um. Logic pfets and the StrongARM tail moved to L = 0.25 um and the gate-line pull-up to L = 0.5 um,
+which leaves 8.6 nA with the clock stopped.
+
+**StrongARM reset kicked the inputs before the next decision.** Resetting at the falling edge kicked
+the 100 kOhm inputs 62 ns before the next decision and left a decision-dependent residue of about
+60 uV. An RC window now resets the latch 15 to 25 ns after the rising edge, and the SR latch holds the
+decision.
+
+**Unequal loads on the SR latch.** The SR outputs drove the calibration mux, the logic latch and the
+bit latch, which moved the threshold by more than 10 uV. Buffers, a balance latch and a balance
+inverter now load both sides alike.
+
+**StrongARM tail floated below -2 V.** In reset the tail node was left floating and the drains' reset
+pushed it below -2 V, a level that overstresses its junctions and that differed from one cycle to the
+next. A reset switch now holds the tail at vss.
+
+**Comparator keeps its last decision for 10 uV.** After a 100 mV decision of the other sign, a 10 uV
+input does not flip the comparator at tt and fast, with or without tight simulator tolerances, while
+100 uV always does. The cause is not found, and the case stands as the row edge_resolved.
+
+**Calibration comparisons are offset under mismatch.** Over five mismatch samples at tt the search
+lands on codes 2 to 9 where the nominal sample lands on 7, and k1 ends up to 13% off. In calibration
+the StrongARM compares y1 at 0.3 V, where its lvt pair has a large overdrive and its evaluation kick
+moves the gates by tens of millivolts through the mux, and y1's OTA output and vcal's decoupled
+divider tap absorb the kick differently. Wider mux switches with 100 fF behind them did not help, and
+no fix is in place yet.
+
+## DAC
+
+**Ratios built with nf.** The models scale a corner's threshold shift with an instance's total width,
+so a w=100 nf=50 diode against a w=10 nf=5 cell was off by 0.5 to 1% at ss and ff. Mirrors are built
+from repeated identical unit instances.
+
+**Plain NMOS mirror error.** A drain voltage of 0.65 V on the diode against 0.9 to 1.2 V on the mirror
+gave 0.7 to 1.1% of error. Self-cascode units with the upper device at 16 times the lower W/L fix most
+of it.
+
+**Turnaround of 10 uA settled slowly.** Switching the turnaround on kicked iref up by 85 mV, which
+decayed with the 300 ns C/gm of the 1 uA diode, so settling took 2.3 to 2.5 us. A 4 uA turnaround with
+smaller upper devices settles in 0.9 us.
+
+**Main DAC current spread of sigma 3.1% at tt.** Both mirrors ran in weak inversion with gm/Id of 15 to
+23, so the kit's threshold mismatch (10.9 mV um for the lvt pfet) went straight into the current.
+Source resistors of res_high_po with 0.15 V (NMOS) and 0.25 V (PMOS) on the precise path bring sigma
+to 0.53% and the systematic error at fast from +1.97% to +0.47%.
+
+**Direct DAC sink cannot take degeneration.** A resistor drop would lose saturation with cmp at
+0.23 V, so the sink mirrors from its own undegenerated diode, fed by a degenerated PMOS copy.
+
+**Slow settling of 2.4 us after degeneration.** The NMOS turnaround had only 0.34 V at slow. The
+turnaround's gate-line resistor was cut from 62 to 41 kOhm, which gives 1.9 us.
+
+**Pattern-dependent charge of 40 aC at tt.** The main DAC delivers 40 aC (40 ps at 1 uA) more per
+one in a run of ones than per isolated one at tt, while slow and fast stay within 4 ps. Tight
+simulator tolerances give the same figure, so it is the circuit's, and the cause is not found.
+
 ## Bias and divider
 
 **Bias current three times too high.** The first cut with the source resistor at l = 20 um gave

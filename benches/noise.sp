@@ -16,7 +16,7 @@ iphoto iin 0 dc 1u ac 1
 cphoto iin 0 2p
 rphoto iin 0 1g
 
-xbias vdd 0 vdd ib1 ib2 ib3 ib4 ib5 furca_bias
+xbias vdd 0 vdd ib1 ib2 ib3 ib4 furca_bias
 xdivider vdd 0 vref vcm vcal vdd furca_refdiv
 xfollower vdd 0 vcm vcmb vcmb ib4 vdd furca_ota
 xint1 vdd 0 vcm iin sum1 y1 y1 sum2 ib1 vdd 0 0 vdd vdd vdd 0 furca_int1
@@ -28,7 +28,6 @@ rdc sum1 y1 10meg
 vy2 y2 0 0.7
 vsum2 sum2 0 0.7
 vcmp cmp 0 0.7
-rb5 ib5 vdd 20k
 rb2 ib2 vdd 20k
 
 * switch gates, low steers a cell: the main DAC into sum1, the others into the dump

@@ -22,56 +22,51 @@ renable enable_source en 50
 vreference reference_source 0 1.2
 rreference reference_source vref 100
 
-xbias vdd 0 en ib1 ib2 ib3 ib4 ib5 furca_bias
+xbias vdd 0 en ib1 ib2 ib3 ib4 furca_bias
 vmeter1 vdd load1 0
 vmeter2 vdd load2 0
 vmeter3 vdd load3 0
 vmeter4 vdd load4 0
-vmeter5 vdd load5 0
 xload1 load1 ib1 ota_load
 xload2 load2 ib2 ota_load
 xload3 load3 ib3 ota_load
 xload4 load4 ib4 ota_load
-xload5 load5 ib5 ota_load
 xdivider vdd 0 vref vcm vcal en furca_refdiv
 
 * supply ramp with en tied high
 vramp ramp 0 pwl(0 0 {t_ramp} {vdd})
-xbias_ramp ramp 0 ramp rb1 rb2 rb3 rb4 rb5 furca_bias
+xbias_ramp ramp 0 ramp rb1 rb2 rb3 rb4 furca_bias
 vrmeter1 ramp rload1 0
 vrmeter2 ramp rload2 0
 vrmeter3 ramp rload3 0
 vrmeter4 ramp rload4 0
-vrmeter5 ramp rload5 0
 xrload1 rload1 rb1 ota_load
 xrload2 rload2 rb2 ota_load
 xrload3 rload3 rb3 ota_load
 xrload4 rload4 rb4 ota_load
-xrload5 rload5 rb5 ota_load
 
 * supply ramp with en low, where the start-up must stay off
 vramp_off ramp_off 0 pwl(0 0 {t_ramp} {vdd})
 vlow low 0 0
-xbias_off ramp_off 0 low ob1 ob2 ob3 ob4 ob5 furca_bias
+xbias_off ramp_off 0 low ob1 ob2 ob3 ob4 furca_bias
 vometer ramp_off oload 0
 xoload1 oload ob1 ota_load
 xoload2 oload ob2 ota_load
 xoload3 oload ob3 ota_load
 xoload4 oload ob4 ota_load
-xoload5 oload ob5 ota_load
 
 .csparam t_enable={t_enable}
 .csparam t_ramp={t_ramp}
 
 .control
 save vcm vcal i(vsupply) i(vreference) i(vometer) i(vramp_off)
-+ i(vmeter1) i(vmeter2) i(vmeter3) i(vmeter4) i(vmeter5)
-+ i(vrmeter1) i(vrmeter2) i(vrmeter3) i(vrmeter4) i(vrmeter5)
++ i(vmeter1) i(vmeter2) i(vmeter3) i(vmeter4)
++ i(vrmeter1) i(vrmeter2) i(vrmeter3) i(vrmeter4)
 tran 2n 16u 0 5n
 
 * last time outside the band, from the enable edge
 let t_enable_worst = 0
-foreach meter vmeter1 vmeter2 vmeter3 vmeter4 vmeter5
+foreach meter vmeter1 vmeter2 vmeter3 vmeter4
   let current = i($meter)
   let final = current[length(current) - 1]
   let outside = abs(current / final - 1) gt 0.05
@@ -83,7 +78,7 @@ end
 
 * and from the end of the supply ramp
 let t_ramp_worst = -t_ramp
-foreach meter vrmeter1 vrmeter2 vrmeter3 vrmeter4 vrmeter5
+foreach meter vrmeter1 vrmeter2 vrmeter3 vrmeter4
   let current = i($meter)
   let final = current[length(current) - 1]
   let outside = abs(current / final - 1) gt 0.05

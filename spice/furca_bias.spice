@@ -1,4 +1,4 @@
-.subckt furca_bias vdd vss en ib1 ib2 ib3 ib4 ib5
+.subckt furca_bias vdd vss en ib1 ib2 ib3 ib4
 
 * enable inverter
 xinvp disable en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,12 +37,10 @@ xout1 ib1 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=
 xout2 ib2 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout3 ib3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout4 ib4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xout5 ib5 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * routes to the otas
 cw_ib1 ib1 vss 20f
 cw_ib2 ib2 vss 20f
 cw_ib3 ib3 vss 20f
 cw_ib4 ib4 vss 20f
-cw_ib5 ib5 vss 20f
 .ends

@@ -15,7 +15,7 @@ xbuf_t3 t3 vss vss vdd vdd t3_a sky130_fd_sc_hd__buf_2
 xbuf_clk clk vss vss vdd vdd clk_a sky130_fd_sc_hd__clkbuf_4
 
 * bias and references
-xbias vdd vss en_a ib1 ib2 ib3 ib4 ib5 furca_bias
+xbias vdd vss en_a ib1 ib2 ib3 ib4 furca_bias
 xdivider vdd vss vref vcm vcal en_a furca_refdiv
 
 * The DAC dumps, the resonator's shunt and the comparator's reference return to a buffered copy of

@@ -35,8 +35,8 @@ The analog top is `furca_modulator` (spice/) and the logic top is `furca_logic` 
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 8 MHz, 50% duty cycle |
-| enable | input | asynchronous; low powers the analog down and resets the logic at once |
-| iin | analog | photodiode cathode; the photocurrent leaves the IP here |
+| enable | input | asynchronous, its low level powers the analog down and resets the logic at once |
+| iin | analog | photodiode cathode, where the photocurrent leaves the IP |
 | iref | analog | reference current, 1 uA into the pin |
 | vref | analog | reference voltage, 1.2 V |
 | bit | output | retimed modulator bit |
@@ -57,11 +57,11 @@ occurred.
 | Row | Bench | Worst (schematic) | Where | Limit |
 |---|---|---|---|---|
 | sinc2 word at 500 nA, error from half of full scale | wake | 0.49% | slow | 2% |
-| the same over mismatch | wake | 0.46% | tt, sample 1 | 2% |
+| the same over mismatch | wake | 0.61% | tt, sample 1 | 2% |
 | sinc2 words at 125 nA and 875 nA, error | transfer | 0.17% | tt | 2% |
 | enable to valid | wake | 9.88 us | all corners | 12 us |
 | k1 after trim, error | coefficient | 1.92% | fast | 5% |
-| the same over mismatch | coefficient | 12.8% (missed) | tt, sample 2 | 5% |
+| the same over mismatch | coefficient | 5.8% (missed) | tt, sample 1 | 5% |
 | k1 at code 7, error (reported) | coefficient | 13.8% | fast | none |
 | k2 after trim, error (reported) | coefficient | 11.4% | slow | none |
 | DAC edge movement, 10 uV to 100 mV | edge | 5.7 ps | slow | 20 ps |

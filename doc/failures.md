@@ -63,11 +63,12 @@ input does not flip the comparator at tt and fast, with or without tight simulat
 100 uV always does. The cause is not found, and the case stands as the row edge_resolved.
 
 **Calibration comparisons are offset under mismatch.** Over five mismatch samples at tt the search
-lands on codes 2 to 9 where the nominal sample lands on 7, and k1 ends up to 13% off. In calibration
-the StrongARM compares y1 at 0.3 V, where its lvt pair has a large overdrive and its evaluation kick
-moves the gates by tens of millivolts through the mux, and y1's OTA output and vcal's decoupled
-divider tap absorb the kick differently. Wider mux switches with 100 fF behind them did not help, and
-no fix is in place yet.
+lands on codes 5 to 10 where the nominal sample lands on 7, and k1 ends up 5.8% off at worst. Before
+the bias lost its unused fifth output the draws fell otherwise, with codes 2 to 8 and 12.8%. In
+calibration the StrongARM compares y1 at 0.3 V, where its lvt pair has a large overdrive and its
+evaluation kick moves the gates by tens of millivolts through the mux, and y1's OTA output and vcal's
+decoupled divider tap absorb the kick differently. Wider mux switches with 100 fF behind them did not
+help, and no fix is in place yet.
 
 ## DAC
 

@@ -74,7 +74,7 @@ occurred.
 | input-referred noise, estimated from .noise (stretch) | noise | 0.58 pA/rtHz | fast | 1 pA/rtHz |
 
 The project adds rows of its own for the cases of its design review: the power-down current with the
-clock stopped high, stopped low and never started (at most 20 nA at fast and 85 C), the main DAC's
+clock stopped high, stopped low and never started (at most 21 nA at fast and 85 C), the main DAC's
 pattern-dependent charge (39.7 ps at tt, missed), the edge bench's unresolved 10 uV cases (2 of 10 at
 tt and fast, missed), the DAC settling after enable (1.9 us at slow, against 2 us) and the ripple of
 the divider's vcm tap (1.5 mV at fast, against 2 mV). `signoff/pending` lists every row that is not

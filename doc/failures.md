@@ -128,6 +128,16 @@ the net force.
 
 ## Benches
 
+**Edge bench inputs kept a residue.** With 100 kOhm and about 110 fF on each input, a 100 mV step
+applied 60 ns before the edge left about 0.4 mV. The inputs now step 5 ns after a rising edge, and
+each case follows a 100 mV setup of the other sign.
+
+**Edge bench unbalanced by the idle mux inputs.** y1 at 0.4 V and vcal at 0.305 V on the off mux
+switches unbalanced the comparator's inputs by tens of uV, so the edge bench holds both at one level.
+
+**Integrator 2 coefficient bench left its OTA off.** Its enable was written as a resistor to ground
+instead of a source, so y2 sat near 0 V and k2 read 0.0065. The enable is now a source through 50 ohm.
+
 **Coefficient bench linked the cosimulation image without end.** The rewritten sim_args path matched
 the pattern that found it, so the link was made again inside itself. The pattern now takes absolute
 paths only, and a test checks that one link is made.

@@ -1,6 +1,7 @@
 .include $ROOT/spice/furca_int1.spice
 .include $ROOT/spice/furca_int2.spice
 .include $ROOT/spice/furca_resonator.spice
+.include $ROOT/spice/furca_quantizer.spice
 .include $ROOT/spice/furca_modulator.spice
 
 * supply and references

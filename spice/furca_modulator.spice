@@ -28,7 +28,7 @@ xint2 vdd vss vcm y1 sum2 y2 y2 cmp ib2 en_a rst2_a t0_a t1_a t2_a t3_a furca_in
 xresonator vdd vss vcm vcmb y2 sum1 inverted inverted ib3 en_a furca_resonator
 
 * quantizer and feedback
-xcore vdd vss clk_a en_a cal_a force_a cmp vcmb y1 vcal bit dec s1 s1b s2 s2b s3 s3b furca_core
+xquantizer vdd vss clk_a en_a cal_a force_a cmp vcmb y1 vcal bit dec s1 s1b s2 s2b s3 s3b furca_quantizer
 xdac vdd vss iref en_a s1 s1b s2 s2b s3 s3b sum1 sum2 cmp vcmb furca_dac
 
 * wire loads

@@ -26,18 +26,20 @@ xsa_reset_tail tail comp_clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 
 * sr latch
 * high threshold, so these inverters stay still while the strongarm is near balance
+* set_b and reset_b drive the bottom of each nand stack, so their load does not depend on the
+* stored decision. On top, the stack node followed the latch state and gave 30 uV of hysteresis.
 xset_inv_p set_b out_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xset_inv_n set_b out_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xreset_inv_p reset_b out_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreset_inv_n reset_b out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsr_nand_q_pa decision set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsr_nand_q_pb decision decision_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsr_nand_q_na decision set_b sr_nand_q_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsr_nand_q_nb sr_nand_q_stack decision_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr_nand_q_na decision decision_b sr_nand_q_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr_nand_q_nb sr_nand_q_stack set_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsr_nand_qb_pa decision_b reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsr_nand_qb_pb decision_b decision vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsr_nand_qb_na decision_b reset_b sr_nand_qb_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsr_nand_qb_nb sr_nand_qb_stack decision vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr_nand_qb_na decision_b decision sr_nand_qb_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsr_nand_qb_nb sr_nand_qb_stack reset_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sr latch buffers
 xdecision_inv_p result_b decision vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

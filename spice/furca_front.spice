@@ -7,14 +7,40 @@ xcal_inv_n calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 a
 * input mux
 xmux_cmp_n inp calb cmp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmux_cmp_p inp cal cmp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmux_y1_n inp cal y1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmux_y1_p inp calb y1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmux_pre_p_n inp cal pre_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmux_pre_p_p inp calb pre_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmux_ref_n inn calb ref vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmux_ref_p inn cal ref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmux_vcal_n inn cal vcal vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmux_vcal_p inn calb vcal vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmux_pre_n_n inn cal pre_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmux_pre_n_p inn calb pre_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_inp inp vss 5f
 cw_inn inn vss 5f
+
+* calibration preamplifier
+* Compared directly at 0.3 V, the strongarm's kick of several hundred millivolts met y1's OTA output
+* and the decoupled vcal tap unequally and left 35 mV sigma of offset. This stage takes the kick on
+* matched loads, gains about 10 and holds the strongarm's inputs near 0.6 V.
+xpre_gate_y1_n pre_gate_y1 cal y1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpre_gate_y1_p pre_gate_y1 calb y1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre_gate_vcal_n pre_gate_vcal cal vcal vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpre_gate_vcal_p pre_gate_vcal calb vcal vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the pair's gates rest at vss outside calibration, so y1 never carries their 1.4 pF
+xpre_park_y1 pre_gate_y1 calb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpre_park_vcal pre_gate_vcal calb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* about 8 uA at tt from a 95 kOhm tail, on only in calibration
+xpre_switch pre_supply calb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpre_tail pre_supply pre_tail vss sky130_fd_pr__res_high_po w=0.69 l=200
+* 160 um2 a device for 1.2 mV sigma of pair offset, W/L = 40 for gm/Id near 15
+xpre_y1 pre_n pre_gate_y1 pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xpre_vcal pre_p pre_gate_vcal pre_tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* 150 kOhm loads, the output common mode follows their ratio to the tail resistor
+xpre_load_n pre_n vss vss sky130_fd_pr__res_high_po w=0.69 l=315
+xpre_load_p pre_p vss vss sky130_fd_pr__res_high_po w=0.69 l=315
+cw_pre_gate_y1 pre_gate_y1 vss 10f
+cw_pre_gate_vcal pre_gate_vcal vss 10f
+cw_pre_n pre_n vss 10f
+cw_pre_p pre_p vss 10f
+
 * clock input
 xclk_inv1_p clk_buf_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclk_inv1_n clk_buf_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

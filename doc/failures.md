@@ -59,16 +59,27 @@ pushed it below -2 V, a level that overstresses its junctions and that differed 
 next. A reset switch now holds the tail at vss.
 
 **Comparator keeps its last decision for 10 uV.** After a 100 mV decision of the other sign, a 10 uV
-input does not flip the comparator at tt and fast, with or without tight simulator tolerances, while
-100 uV always does. The cause is not found, and the case stands as the row edge_resolved.
+input did not flip the comparator at tt and fast. The trip bench found the trip point 14.5 uV to the
+side of the last decision, at the default tolerances and at reltol 1e-6 alike, so the circuit
+remembered. Every StrongARM node was equal to a few nanovolts at the next edge for either history,
+but the SR latch's set_b and reset_b drove the top of each NAND stack, whose middle node followed
+the stored decision by more than 1 V. Their load, and the kick that they returned through the set
+and reset inverters onto out_p and out_n, therefore differed with the last decision. They now drive
+the bottom of each stack, which leaves a hysteresis under the bench's 1 uV resolution.
 
 **Calibration comparisons are offset under mismatch.** Over five mismatch samples at tt the search
-lands on codes 5 to 10 where the nominal sample lands on 7, and k1 ends up 5.8% off at worst. Before
-the bias lost its unused fifth output the draws fell otherwise, with codes 2 to 8 and 12.8%. In
-calibration the StrongARM compares y1 at 0.3 V, where its lvt pair has a large overdrive and its
-evaluation kick moves the gates by tens of millivolts through the mux, and y1's OTA output and vcal's
-decoupled divider tap absorb the kick differently. Wider mux switches with 100 fF behind them did not
-help, and no fix is in place yet.
+landed on codes 5 to 10 where the nominal sample lands on 7, and k1 ended up 5.8% off at worst. The
+calibration trip bench measured the comparator's offset in the calibration configuration, y1 held by
+1 kOhm against the divider's vcal tap, as -14.5 mV in the nominal draw and -62 to +20 mV (sigma
+35 mV) over five samples, while vcm minus vcal stayed within 0.5 mV of 395 mV. The StrongARM's
+evaluation and reset kick its gates by +170 and -450 mV, and at 0.3 V the two inputs' unequal
+sources turned that kick into offset. With vcal from a source of the same 1 kOhm the worst sample
+fell from -62 to -19 mV. A calibration preamplifier in the front end now takes y1 and vcal. It is a
+resistor-loaded lvt pair with a gain of about 10, on only while cal is high, which takes the kick on
+matched loads and holds the StrongARM near 0.6 V. With 80 um2 a device and 110 kOhm loads it gave a
+gain of only 6.6, and the StrongARM's own offset still reached 6 mV at the input in the worst sample.
+160 um2 a device and 150 kOhm loads leave -0.08 mV in the nominal draw and -2.7 to +4.9 mV over the
+five samples (calibration trip bench, schematic, tt).
 
 ## DAC
 

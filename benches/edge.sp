@@ -45,13 +45,13 @@ rdump dump dump_src 100
 vdump dump_src 0 0.7
 
 .include $ROOT/spice/furca_quantizer.spice
-xcore vdd vss clk en cal force cmp ref y1 vcal bit dec s1 s1b s2 s2b s3 s3b furca_quantizer
+xquantizer vdd vss clk en cal force cmp ref y1 vcal bit dec s1 s1b s2 s2b s3 s3b furca_quantizer
 xdac vdd vss iref en s1 s1b s2 s2b s3 s3b out1 out2 out3 dump furca_dac
 cbit bit 0 20f
 cdec dec 0 10f
 
 .control
-save v(vdd) v(clk) v(s1) v(s1b) v(xcore.xcore.decision) v(xcore.xcore.decision_b) v(xcore.gclk) v(xcore.gclk_b)
+save v(vdd) v(clk) v(s1) v(s1b) v(xquantizer.xcore.decision) v(xquantizer.xcore.decision_b) v(xquantizer.gclk) v(xquantizer.gclk_b)
 tran 50p 2.825u
 meas tran supply find v(vdd) at=10n
 let half = supply/2
@@ -137,20 +137,20 @@ let asymmetry_ps = 1e12*abs(rise_sum/rise_count - fall_sum/fall_count)
 * comparator decision time at 10 uV, from the rising clock edge
 meas tran edge1 when v(clk)=$&half rise=2
 meas tran edge2 when v(clk)=$&half rise=4
-meas tran regen1 when v(xcore.xcore.decision)=$&half td=$&edge1 cross=1
-meas tran regen2 when v(xcore.xcore.decision_b)=$&half td=$&edge2 cross=1
+meas tran regen1 when v(xquantizer.xcore.decision)=$&half td=$&edge1 cross=1
+meas tran regen2 when v(xquantizer.xcore.decision_b)=$&half td=$&edge2 cross=1
 let t_regen_10uv_ps = 1e12*max(regen1 - edge1, regen2 - edge2)
 let regen_resolved = t_regen_10uv_ps lt 62500
 
 * hold race at 100 mV, the latches count as closed once gclk is high and gclk_b low
 meas tran edge9 when v(clk)=$&half rise=18
 meas tran edge10 when v(clk)=$&half rise=20
-meas tran shut9 when v(xcore.gclk)=$&high td=$&edge9 rise=1
-meas tran shut9b when v(xcore.gclk_b)=$&low td=$&edge9 fall=1
-meas tran shut10 when v(xcore.gclk)=$&high td=$&edge10 rise=1
-meas tran shut10b when v(xcore.gclk_b)=$&low td=$&edge10 fall=1
-meas tran change9 when v(xcore.xcore.decision)=$&half td=$&edge9 cross=1
-meas tran change10 when v(xcore.xcore.decision_b)=$&half td=$&edge10 cross=1
+meas tran shut9 when v(xquantizer.gclk)=$&high td=$&edge9 rise=1
+meas tran shut9b when v(xquantizer.gclk_b)=$&low td=$&edge9 fall=1
+meas tran shut10 when v(xquantizer.gclk)=$&high td=$&edge10 rise=1
+meas tran shut10b when v(xquantizer.gclk_b)=$&low td=$&edge10 fall=1
+meas tran change9 when v(xquantizer.xcore.decision)=$&half td=$&edge9 cross=1
+meas tran change10 when v(xquantizer.xcore.decision_b)=$&half td=$&edge10 cross=1
 let margin9 = change9 - max(shut9, shut9b)
 let margin10 = change10 - max(shut10, shut10b)
 let hold_margin_ps = 1e12*min(margin9, margin10)

@@ -7,10 +7,10 @@ set devices {
     {force_inv_n        nfet_01v8     0.5  0.15 1 force_b          force            vss                 mux    n {5}}
 
     {sa_tail            pfet_01v8     4    0.25 1 tail             comp_clk_b       vdd                 sa     p {0}}
-    {sa_inp             pfet_01v8_lvt 8    0.5  2 drain_p          inp              tail                sa     p {-2 2}}
-    {sa_inn             pfet_01v8_lvt 8    0.5  2 drain_n          inn              tail                sa     p {-1 1}}
-    {sa_cross_pp        pfet_01v8     2    0.25 1 out_p            out_n            drain_p             sa     p {-4}}
-    {sa_cross_pn        pfet_01v8     2    0.25 1 out_n            out_p            drain_n             sa     p {4}}
+    {sa_inp             pfet_01v8_lvt 8    0.5  2 drain_p          inp              tail                sa     p {-3 3}}
+    {sa_inn             pfet_01v8_lvt 8    0.5  2 drain_n          inn              tail                sa     p {-2 2}}
+    {sa_cross_pp        pfet_01v8     2    0.25 1 out_p            out_n            drain_p             sa     p {-5}}
+    {sa_cross_pn        pfet_01v8     2    0.25 1 out_n            out_p            drain_n             sa     p {5}}
     {sa_cross_np        nfet_01v8     1    0.15 1 out_p            out_n            vss                 sa     n {-2.5}}
     {sa_cross_nn        nfet_01v8     1    0.15 1 out_n            out_p            vss                 sa     n {2.5}}
     {sa_reset_op        nfet_01v8     0.5  0.15 1 out_p            comp_clk_b       vss                 sa     n {-3.5}}
@@ -132,15 +132,21 @@ set devices {
     {s3b_nor_nb         nfet_01v8     0.5  0.15 1 s3b              s3               vss                 driver n {-6}}
 }
 
+# Drains face the axis unless listed here. The inner pair turns its drains outwards, so that each
+# drain of the input pair has one tail neighbour and the other drain as its second.
+set drains_outside {sa_inn}
+
 # dummies take the finger size of the device named last
 set dummies {
-    {sa_dummy_left  sa p -3 sa_inp}
-    {sa_dummy_right sa p 3  sa_inp}
+    {sa_dummy_outer_left  sa p -4 sa_inp}
+    {sa_dummy_inner_left  sa p -1 sa_inp}
+    {sa_dummy_inner_right sa p 1  sa_inp}
+    {sa_dummy_outer_right sa p 4  sa_inp}
 }
 
 # stage row columns
 set taps {
-    {sa     p {-5 5}}
+    {sa     p {-6 6}}
     {sa     n {-4.5 4.5}}
     {sr     p {-5 0 5}}
     {sr     n {-5 0 5}}
@@ -160,9 +166,37 @@ set probes {decision decision_b out_p out_n}
 
 # drawn as mirror images, and trimmed to equal length
 set pairs {
-    {out_p out_n} {drain_p drain_n} {set_b reset_b} {decision decision_b} {result_b result}
+    {out_p out_n} {set_b reset_b} {decision decision_b} {result_b result}
     {dac_db dac_d} {dac_store_b dac_store} {bit_on bit_off} {s1 s1b} {s2 s2b} {s3b s3}
 }
+
+# Tracks of the comparator's channels, from the bottom up, so that each net of a pair has the
+# same switching neighbours as its partner and no clock runs beside an input. Names in braces
+# share a track, and +net is a shield of that net across the channel.
+set track_order {
+    sa_nsd   {tail vss drain_p out_p out_n drain_n +vss}
+    sa_gate  {comp_clk_b {out_n out_p} vdd inn inp +vdd}
+    sa_psd   {tail vdd drain_p out_p out_n drain_n +vdd}
+    sr_gate  {decision out_p {set_b reset_b} out_n decision_b}
+}
+
+# Spines placed by hand. The supplies run at both edges and the tail on the axis, so that neither
+# runs beside one net of a pair alone.
+set spine_at {
+    vdd        {-19.6 19.6}
+    vss        {-18.2 18.2}
+    tail       {0}
+    out_p      {1.4}
+    out_n      {-1.4}
+    drain_p    {-3.5}
+    drain_n    {3.5}
+    inp        {-5.6}
+    inn        {5.6}
+    comp_clk_b {-7.0}
+}
+
+# tracks drawn symmetric about the axis
+set centred {vdd vss tail drain_p drain_n inp inn comp_clk_b}
 
 # grid in um
 set column_pitch 1.6
@@ -171,6 +205,7 @@ set track_width 0.3
 set stub_width 0.26
 set spine_pitch 0.7
 set spine_width 0.4
+set spine_clearance_default 1.4
 set channel_margin 0.5
 set row_margin 0.35
 
@@ -295,7 +330,7 @@ foreach device $devices {
     set index 0
     foreach column $columns {
         set x [expr {$column * $column_pitch}]
-        if {$x > 0} {
+        if {($x > 0) != ($name in $drains_outside)} {
             set left $drain
             set right $source
         } else {
@@ -390,16 +425,30 @@ proc median_x {net} {
     return [lindex $xs [expr {[llength $xs] / 2}]]
 }
 
-proc spine_free {x span} {
-    global spines spine_pitch
+# Spines keep one place free on each side, and those of a matched pair two, so that no net runs
+# right beside another over a long spine.
+proc spine_free {x span clearance} {
+    global spines spine_span spine_clearance
     lassign $span low high
     foreach net [array names spines] {
-        lassign $spines($net) other_x other_low other_high
-        if {abs($other_x - $x) < $spine_pitch - 1e-6 && $low <= $other_high && $other_low <= $high} {
-            return 0
+        lassign $spine_span($net) other_low other_high
+        if {$low > $other_high || $other_low > $high} {
+            continue
+        }
+        foreach other_x $spines($net) {
+            if {abs($other_x - $x) < max($clearance, $spine_clearance($net)) - 1e-6} {
+                return 0
+            }
         }
     }
     return 1
+}
+
+proc place_spines {net xs span clearance} {
+    global spines spine_span spine_clearance
+    set spines($net) $xs
+    set spine_span($net) $span
+    set spine_clearance($net) $clearance
 }
 
 set spine_nets {}
@@ -409,6 +458,20 @@ foreach pair $pairs {
 foreach net $nets {
     if {$net ni $spine_nets} {
         lappend spine_nets $net
+    }
+}
+
+# by hand first, then each net near the middle of its pins
+foreach net $spine_nets {
+    if {[dict exists $spine_at $net]} {
+        set xs [dict get $spine_at $net]
+        set span [channel_span $net]
+        foreach x $xs {
+            if {![spine_free $x $span $spine_clearance_default]} {
+                error "the spine of $net at $x meets another"
+            }
+        }
+        place_spines $net $xs $span $spine_clearance_default
     }
 }
 foreach net $spine_nets {
@@ -425,24 +488,22 @@ foreach net $spine_nets {
             set partner [lindex $pair 1]
         }
     }
+    set clearance [expr {$partner ne "" ? 3 * $spine_pitch : $spine_clearance_default}]
     set target [expr {round([median_x $net] / $spine_pitch)}]
     for {set step 0} {$step < 200} {incr step} {
         set k [expr {$target + (($step % 2) ? ($step + 1) / 2 : -$step / 2)}]
         set x [expr {$k * $spine_pitch}]
-        if {![spine_free $x $span]} {
+        if {![spine_free $x $span $clearance]} {
             continue
         }
         if {$partner ne ""} {
-            if {$k == 0} {
-                continue
-            }
             set partner_span [channel_span $partner]
-            if {![spine_free [expr {-$x}] $partner_span]} {
+            if {abs($x) < 1.5 * $spine_pitch || ![spine_free [expr {-$x}] $partner_span $clearance]} {
                 continue
             }
-            set spines($partner) [list [expr {-$x}] {*}$partner_span]
+            place_spines $partner [list [expr {-$x}]] $partner_span $clearance
         }
-        set spines($net) [list $x {*}$span]
+        place_spines $net [list $x] $span $clearance
         break
     }
     if {![info exists spines($net)]} {
@@ -499,25 +560,65 @@ foreach net $nets {
     }
 }
 
+proc track_span {channel net} {
+    global channel_pins spines centred
+    set xs [lmap pin $channel_pins($channel,$net) {lindex $pin 1}]
+    if {[info exists spines($net)]} {
+        lappend xs {*}$spines($net)
+    }
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {$net in $centred} {
+        set high [expr {max(abs($low), abs($high))}]
+        set low [expr {-$high}]
+    }
+    return [list $low $high]
+}
+
+set shields {}
 foreach channel $channels {
-    set index [lsearch $channels $channel]
+    set tracks 0
+    set ordered 0
+    set placed {}
+    if {[dict exists $track_order $channel]} {
+        set track 0
+        foreach names [dict get $track_order $channel] {
+            foreach net $names {
+                if {[string index $net 0] eq "+"} {
+                    set net [string range $net 1 end]
+                    set xs $spines($net)
+                    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+                    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+                    lappend track_use($channel,$track) [list $net $low $high]
+                    lappend shields [list $channel $track $net $low $high]
+                    continue
+                }
+                if {![info exists channel_pins($channel,$net)]} {
+                    error "$net has no pin in $channel"
+                }
+                lassign [track_span $channel $net] low high
+                if {![track_free $channel $track $low $high $net] || ![track_allowed $channel $track $net]} {
+                    error "$net does not fit on track $track of $channel"
+                }
+                lappend track_use($channel,$track) [list $net $low $high]
+                set net_track($channel,$net) $track
+                set net_span($channel,$net) [list $low $high]
+                lappend placed $net
+            }
+            incr track
+        }
+        set tracks $track
+    }
+    set ordered $tracks
     set members {}
     foreach net $spine_nets {
-        if {![info exists channel_pins($channel,$net)]} {
-            continue
+        if {[info exists channel_pins($channel,$net)] && $net ni $placed} {
+            lappend members [list $net {*}[track_span $channel $net]]
         }
-        set xs [lmap pin $channel_pins($channel,$net) {lindex $pin 1}]
-        if {[info exists spines($net)]} {
-            lappend xs [lindex $spines($net) 0]
-        }
-        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-        lappend members [list $net $low $high]
     }
-    set tracks 0
     foreach member $members {
         lassign $member net low high
-        for {set track 0} {$track < 100} {incr track} {
+        for {set track $ordered} {$track < 100} {incr track} {
             if {[track_free $channel $track $low $high $net] && [track_allowed $channel $track $net]} {
                 break
             }
@@ -669,13 +770,25 @@ foreach name [array names net_track] {
     rect metal2 $low [expr {$ty - $half}] $high [expr {$ty + $half}]
     add_length $net metal2 [expr {$high - $low}]
     if {[info exists spines($net)]} {
-        via via2 [lindex $spines($net) 0] $ty 0.28
+        foreach x $spines($net) {
+            via via2 $x $ty 0.28
+        }
+    }
+}
+
+# shields, joined at the net's spines
+foreach shield $shields {
+    lassign $shield channel track net low high
+    set ty [track_y $channel $track]
+    set half [expr {$track_width / 2.0}]
+    rect metal2 $low [expr {$ty - $half}] $high [expr {$ty + $half}]
+    foreach x $spines($net) {
+        via via2 $x $ty 0.28
     }
 }
 
 # spines
 foreach net [array names spines] {
-    set x [lindex $spines($net) 0]
     set low 1e9
     set high -1e9
     foreach channel $channels {
@@ -685,29 +798,35 @@ foreach net [array names spines] {
             set high [expr {max($high, $ty + 0.25)}]
         }
     }
-    if {$high - $low < 1.0} {
-        set high [expr {$low + 1.0}]
+    foreach shield $shields {
+        lassign $shield channel track shield_net
+        if {$shield_net eq $net} {
+            set ty [track_y $channel $track]
+            set low [expr {min($low, $ty - 0.25)}]
+            set high [expr {max($high, $ty + 0.25)}]
+        }
+    }
+    # a port on one track gets a pad just large enough for metal3's minimum area
+    if {$high - $low < 0.6} {
+        set high [expr {$low + 0.6}]
     }
     set half [expr {$spine_width / 2.0}]
-    rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high
-    add_length $net metal3 [expr {$high - $low}]
-    set spine_end($net) [list $x $low $high]
+    foreach x $spines($net) {
+        rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        add_length $net metal3 [expr {$high - $low}]
+    }
+    set spine_end($net) [list [lindex $spines($net) 0] $low $high]
 }
 
 # labels: ports on their spines, probed inner nets on a track
-foreach net $ports {
-    lassign $spine_end($net) x low high
-    box values [units $x] [units [expr {($low + $high) / 2.0}]] [units $x] [units [expr {($low + $high) / 2.0}]]
-    label $net c metal3
-}
-foreach net $probes {
-    if {[info exists spine_end($net)]} {
-        lassign $spine_end($net) x low high
-        box values [units $x] [units [expr {($low + $high) / 2.0}]] [units $x] [units [expr {($low + $high) / 2.0}]]
-        label $net c metal3
-    } else {
-        error "probed net $net has no spine"
+# The label goes at the spine's top end, clear of the vias, so that Magic keeps it on metal3.
+foreach net [concat $ports $probes] {
+    if {![info exists spine_end($net)]} {
+        error "labelled net $net has no spine"
     }
+    lassign $spine_end($net) x low high
+    box values [units $x] [units [expr {$high - 0.04}]] [units $x] [units [expr {$high - 0.04}]]
+    label $net c metal3
 }
 
 # wire lengths of the matched pairs
@@ -726,11 +845,30 @@ foreach pair $pairs {
 }
 close $report
 
+# tracks of each channel, from the bottom up
+set report [open furca_core.tracks w]
+foreach channel $channels {
+    set line "$channel"
+    for {set track 0} {$track < $channel_tracks($channel)} {incr track} {
+        set names {}
+        foreach use $track_use($channel,$track) {
+            lappend names [lindex $use 0]
+        }
+        append line " | [join $names { }]"
+    }
+    puts $report $line
+}
+foreach net [lsort [array names spines]] {
+    puts $report "spine $net [join [lmap x $spines($net) {format %.2f $x}] { }]"
+}
+close $report
+
 select top cell
 set bbox [box values]
 puts [format "furca_core %.2f x %.2f um" [expr {([lindex $bbox 2] - [lindex $bbox 0]) * $unit}] \
     [expr {([lindex $bbox 3] - [lindex $bbox 1]) * $unit}]]
 
+cellname delete (UNNAMED)
 writeall force
 gds write furca_core.gds
 quit -noprompt

@@ -7,8 +7,8 @@ set devices {
     {force_inv_n        nfet_01v8     0.5  0.15 1 force_b          force            vss                 mux    n {5}}
 
     {sa_tail            pfet_01v8     4    0.25 1 tail             comp_clk_b       vdd                 sa     p {0}}
-    {sa_inp             pfet_01v8_lvt 8    0.5  2 drain_p          inp              tail                sa     p {-3 3}}
-    {sa_inn             pfet_01v8_lvt 8    0.5  2 drain_n          inn              tail                sa     p {-2 2}}
+    {sa_inp             pfet_01v8_lvt 8    0.5  2 drain_p          inp              tail                sa     p {-3 2}}
+    {sa_inn             pfet_01v8_lvt 8    0.5  2 drain_n          inn              tail                sa     p {-2 3}}
     {sa_cross_pp        pfet_01v8     2    0.25 1 out_p            out_n            drain_p             sa     p {-5}}
     {sa_cross_pn        pfet_01v8     2    0.25 1 out_n            out_p            drain_n             sa     p {5}}
     {sa_cross_np        nfet_01v8     1    0.15 1 out_p            out_n            vss                 sa     n {-2.5}}
@@ -132,9 +132,8 @@ set devices {
     {s3b_nor_nb         nfet_01v8     0.5  0.15 1 s3b              s3               vss                 driver n {-6}}
 }
 
-# Drains face the axis unless listed here. The inner pair turns its drains outwards, so that each
-# drain of the input pair has one tail neighbour and the other drain as its second.
-set drains_outside {sa_inn}
+# drains face the axis unless listed here
+set drains_outside {}
 
 # dummies take the finger size of the device named last
 set dummies {
@@ -166,7 +165,7 @@ set probes {decision decision_b out_p out_n}
 
 # drawn as mirror images, and trimmed to equal length
 set pairs {
-    {out_p out_n} {set_b reset_b} {decision decision_b} {result_b result}
+    {inp inn} {drain_p drain_n} {out_p out_n} {set_b reset_b} {decision decision_b} {result_b result}
     {dac_db dac_d} {dac_store_b dac_store} {bit_on bit_off} {s1 s1b} {s2 s2b} {s3b s3}
 }
 
@@ -174,11 +173,12 @@ set pairs {
 # same switching neighbours as its partner and no clock runs beside an input. Names in braces
 # share a track, and +net is a shield of that net across the channel.
 set track_order {
-    sa_nsd   {tail vss drain_p out_p out_n drain_n +vss}
-    sa_gate  {comp_clk_b {out_n out_p} vdd inn inp +vdd}
-    sa_psd   {tail vdd drain_p out_p out_n drain_n +vdd}
-    sr_gate  {decision out_p {set_b reset_b} out_n decision_b}
+    sa_nsd   {vss tail {drain_p< drain_n>} {drain_n< drain_p>} {out_p< out_n>} {out_n< out_p>}}
+    sa_gate  {comp_clk_b {out_n< out_p>} {out_p< out_n>} {inp< inn>} vdd {inn< inp>}}
+    sa_psd   {vdd tail {drain_p< drain_n>} {drain_n< drain_p>} {out_p< out_n>} {out_n< out_p>}}
 }
+
+set split_nets {inp inn drain_p drain_n out_p out_n decision decision_b}
 
 # Spines placed by hand. The supplies run at both edges and the tail on the axis, so that neither
 # runs beside one net of a pair alone.
@@ -186,12 +186,6 @@ set spine_at {
     vdd        {-19.6 19.6}
     vss        {-18.2 18.2}
     tail       {0}
-    out_p      {1.4}
-    out_n      {-1.4}
-    drain_p    {-3.5}
-    drain_n    {3.5}
-    inp        {-5.6}
-    inn        {5.6}
     comp_clk_b {-7.0}
 }
 
@@ -230,6 +224,7 @@ proc via {layer x y size} {
 # wire length bookkeeping for the matched pairs
 proc add_length {net layer length} {
     global wire_length
+    set net [real_net $net]
     if {![info exists wire_length($net,$layer)]} {
         set wire_length($net,$layer) 0.0
     }
@@ -396,10 +391,28 @@ foreach stage $stages {
     lappend channels ${stage}_nsd ${stage}_gate ${stage}_psd
 }
 
+# A net of a pair that crosses the axis is wired as two halves, each the mirror image of the
+# partner's other half, and the halves are joined by a bridge on metal4.
+foreach pair $pairs {
+    lassign $pair a b
+    if {$a in $split_nets} {
+        lappend mirror_pairs [list $a< $b>] [list $a> $b<]
+    } else {
+        lappend mirror_pairs $pair
+    }
+}
+
+proc real_net {net} {
+    return [string trimright $net <>]
+}
+
 set nets {}
 foreach pin $pins {
     lassign $pin net channel side instance part x
     set pin_x [pin_x $instance $part $x]
+    if {$net in $split_nets} {
+        set net [expr {$pin_x < 0 ? "$net<" : "$net>"}]
+    }
     lappend net_pins($net) [list $channel $side $instance $part $pin_x]
     if {$net ni $nets} {
         lappend nets $net
@@ -407,14 +420,28 @@ foreach pin $pins {
 }
 
 # spines on metal3 join a net's channels, mirrored pairs at mirrored places
+# the halves of a split net share one span, which holds their bridge
 proc channel_span {net} {
-    global net_pins channels
+    global net_pins channels split_nets
+    set members [list $net]
+    if {[real_net $net] in $split_nets} {
+        set members {}
+        foreach half [list [real_net $net]< [real_net $net]>] {
+            if {[info exists net_pins($half)]} {
+                lappend members $half
+            }
+        }
+    }
     set low 1000
     set high -1
-    foreach pin $net_pins($net) {
+    foreach pin [concat {*}[lmap member $members {set net_pins($member)}]] {
         set index [lsearch $channels [lindex $pin 0]]
         set low [expr {min($low, $index)}]
         set high [expr {max($high, $index)}]
+    }
+    # the row above stays free too, so that the bridge can run there
+    if {[real_net $net] in $split_nets} {
+        incr high
     }
     return [list $low $high]
 }
@@ -452,7 +479,7 @@ proc place_spines {net xs span clearance} {
 }
 
 set spine_nets {}
-foreach pair $pairs {
+foreach pair $mirror_pairs {
     lappend spine_nets {*}$pair
 }
 foreach net $nets {
@@ -479,11 +506,11 @@ foreach net $spine_nets {
         continue
     }
     set span [channel_span $net]
-    if {[lindex $span 0] == [lindex $span 1] && $net ni $ports} {
+    if {[lindex $span 0] == [lindex $span 1] && $net ni $ports && [real_net $net] ni $split_nets} {
         continue
     }
     set partner ""
-    foreach pair $pairs {
+    foreach pair $mirror_pairs {
         if {[lindex $pair 0] eq $net} {
             set partner [lindex $pair 1]
         }
@@ -583,6 +610,7 @@ foreach channel $channels {
     if {[dict exists $track_order $channel]} {
         set track 0
         foreach names [dict get $track_order $channel] {
+            set used 0
             foreach net $names {
                 if {[string index $net 0] eq "+"} {
                     set net [string range $net 1 end]
@@ -591,10 +619,11 @@ foreach channel $channels {
                     set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
                     lappend track_use($channel,$track) [list $net $low $high]
                     lappend shields [list $channel $track $net $low $high]
+                    set used 1
                     continue
                 }
                 if {![info exists channel_pins($channel,$net)]} {
-                    error "$net has no pin in $channel"
+                    continue
                 }
                 lassign [track_span $channel $net] low high
                 if {![track_free $channel $track $low $high $net] || ![track_allowed $channel $track $net]} {
@@ -604,8 +633,11 @@ foreach channel $channels {
                 set net_track($channel,$net) $track
                 set net_span($channel,$net) [list $low $high]
                 lappend placed $net
+                set used 1
             }
-            incr track
+            if {$used} {
+                incr track
+            }
         }
         set tracks $track
     }
@@ -787,7 +819,7 @@ foreach shield $shields {
     }
 }
 
-# spines
+# spines, from the lowest to the highest track of the net
 foreach net [array names spines] {
     set low 1e9
     set high -1e9
@@ -810,21 +842,115 @@ foreach net [array names spines] {
     if {$high - $low < 0.6} {
         set high [expr {$low + 0.6}]
     }
-    set half [expr {$spine_width / 2.0}]
+    set spine_end($net) [list $low $high]
+}
+
+# Bridges on metal4 cross the axis, each at its own height and reached by both half spines. The
+# two bridges of a pair run side by side over a row of devices where they can, clear of the tracks,
+# and other bridges keep 4 um away.
+set bridges {}
+foreach net $split_nets {
+    lassign $spine_end($net<) left_low left_high
+    lassign $spine_end($net>) right_low right_high
+    set low [expr {min($left_low, $right_low) + 0.3}]
+    set high [expr {max($left_high, $right_high) - 0.3}]
+    set above 1e9
+    foreach name [array names row_span] {
+        lassign $row_span($name) row_low row_high
+        if {$row_low >= $high && $row_low < $above} {
+            set above $row_low
+            set high_row $row_high
+        }
+    }
+    if {$above < 1e9} {
+        set high [expr {$high_row - 0.3}]
+    }
+    set first_of_pair [expr {[lsearch -index 0 $pairs $net] >= 0}]
+    set inside {}
+    set outside {}
+    for {set candidate $low} {$candidate <= $high} {set candidate [expr {$candidate + 0.05}]} {
+        set in_row 0
+        foreach name [array names row_span] {
+            lassign $row_span($name) row_low row_high
+            if {$candidate > $row_low + 0.3 && $candidate + 0.7 < $row_high - 0.3} {
+                set in_row 1
+            }
+        }
+        if {$in_row} {
+            lappend inside $candidate
+        } else {
+            lappend outside $candidate
+        }
+    }
+    set y ""
+    foreach candidate [concat $inside $outside] {
+        set clear 1
+        foreach bridge $bridges {
+            lassign $bridge other other_y
+            set spacing [expr {[list $net $other] in $pairs || [list $other $net] in $pairs ? 0.7 : 4.2}]
+            if {abs($other_y - $candidate) < $spacing || ($first_of_pair && abs($other_y - $candidate - 0.7) < 4.2)} {
+                set clear 0
+            }
+        }
+        if {$first_of_pair && $candidate + 0.7 > $high} {
+            set clear 0
+        }
+        if {$clear} {
+            set y $candidate
+            break
+        }
+    }
+    if {$y eq ""} {
+        error "no room for the bridge of $net"
+    }
+    lappend bridges [list $net $y]
+    foreach half [list $net< $net>] {
+        lassign $spine_end($half) low high
+        set spine_end($half) [list [expr {min($low, $y - 0.3)}] [expr {max($high, $y + 0.3)}]]
+    }
+    set left [lindex $spines($net<) 0]
+    set right [lindex $spines($net>) 0]
+    rect metal4 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
+    add_length $net metal4 [expr {$right - $left + 0.4}]
+    via via3 $left $y 0.32
+    via via3 $right $y 0.32
+}
+
+# the halves of both nets of a pair run the same height, whichever bridge is higher
+foreach pair $pairs {
+    lassign $pair a b
+    if {$a ni $split_nets} {
+        continue
+    }
+    set halves [list $a< $a> $b< $b>]
+    set low [tcl::mathfunc::min {*}[lmap half $halves {lindex $spine_end($half) 0}]]
+    set high [tcl::mathfunc::max {*}[lmap half $halves {lindex $spine_end($half) 1}]]
+    foreach half $halves {
+        set spine_end($half) [list $low $high]
+    }
+}
+
+set half [expr {$spine_width / 2.0}]
+foreach net [array names spines] {
+    lassign $spine_end($net) low high
     foreach x $spines($net) {
         rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high
         add_length $net metal3 [expr {$high - $low}]
     }
-    set spine_end($net) [list [lindex $spines($net) 0] $low $high]
 }
 
 # labels: ports on their spines, probed inner nets on a track
 # The label goes at the spine's top end, clear of the vias, so that Magic keeps it on metal3.
 foreach net [concat $ports $probes] {
-    if {![info exists spine_end($net)]} {
+    set spine $net
+    if {$net in $split_nets} {
+        set spine $net<
+    }
+    if {![info exists spine_end($spine)]} {
         error "labelled net $net has no spine"
     }
-    lassign $spine_end($net) x low high
+    lassign $spine_end($spine) low high
+    set x [lindex $spines($spine) 0]
     box values [units $x] [units [expr {$high - 0.04}]] [units $x] [units [expr {$high - 0.04}]]
     label $net c metal3
 }
@@ -834,7 +960,7 @@ set report [open furca_core.wires w]
 foreach pair $pairs {
     foreach net $pair {
         set line "$net"
-        foreach layer {metal1 metal2 metal3} {
+        foreach layer {metal1 metal2 metal3 metal4} {
             if {![info exists wire_length($net,$layer)]} {
                 set wire_length($net,$layer) 0.0
             }
@@ -859,7 +985,10 @@ foreach channel $channels {
     puts $report $line
 }
 foreach net [lsort [array names spines]] {
-    puts $report "spine $net [join [lmap x $spines($net) {format %.2f $x}] { }]"
+    puts $report "spine $net [join [lmap x $spines($net) {format %.2f $x}] { }] [join [lmap y $spine_end($net) {format %.2f $y}] { }]"
+}
+foreach bridge $bridges {
+    puts $report [format "bridge %s %.2f" {*}$bridge]
 }
 close $report
 

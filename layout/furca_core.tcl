@@ -132,8 +132,9 @@ set devices {
     {s3b_nor_nb         nfet_01v8     0.5  0.15 1 s3b              s3               vss                 driver n {-6}}
 }
 
-# drains face the axis unless listed here
-set drains_outside {}
+# Drains face the axis unless listed here. The tail reset turns its drain to the left, against the
+# tail switch above it, so that the tail reaches both drains alike.
+set drains_outside {sa_reset_tail}
 
 # dummies take the finger size of the device named last
 set dummies {
@@ -179,6 +180,12 @@ set track_order {
 }
 
 set split_nets {inp inn drain_p drain_n out_p out_n decision decision_b}
+
+# Bridges stacked over the tall input pair, each pair's two at mirrored places in the stack, so
+# that every bridge has its partner's neighbours.
+set bridge_order {
+    sa,p {drain_p out_p inp inn out_n drain_n}
+}
 
 # Spines placed by hand. The supplies run at both edges and the tail on the axis, so that neither
 # runs beside one net of a pair alone.
@@ -849,7 +856,45 @@ foreach net [array names spines] {
 # two bridges of a pair run side by side over a row of devices where they can, clear of the tracks,
 # and other bridges keep 4 um away.
 set bridges {}
+dict for {row names} $bridge_order {
+    lassign $row_span($row) row_low row_high
+    set middle [expr {($row_low + $row_high) / 2.0}]
+    set count [llength $names]
+    set index 0
+    foreach net $names {
+        set y [expr {$middle + ($index - ($count - 1) / 2.0) * 0.7}]
+        incr index
+        lappend bridges [list $net $y]
+    }
+
+    # every half spine of the stack passes under every bridge of it
+    set stack_low [expr {$middle - ($count - 1) / 2.0 * 0.7 - 0.3}]
+    set stack_high [expr {$middle + ($count - 1) / 2.0 * 0.7 + 0.3}]
+    foreach net $names {
+        foreach half [list $net< $net>] {
+            lassign $spine_end($half) low high
+            set spine_end($half) [list [expr {min($low, $stack_low)}] [expr {max($high, $stack_high)}]]
+        }
+    }
+}
 foreach net $split_nets {
+    set placed_bridge [lsearch -index 0 -inline $bridges $net]
+    if {$placed_bridge ne ""} {
+        lassign $spine_end($net<) left_low left_high
+        lassign $spine_end($net>) right_low right_high
+        set y [lindex $placed_bridge 1]
+        foreach half [list $net< $net>] {
+            lassign $spine_end($half) low high
+            set spine_end($half) [list [expr {min($low, $y - 0.3)}] [expr {max($high, $y + 0.3)}]]
+        }
+        set left [lindex $spines($net<) 0]
+        set right [lindex $spines($net>) 0]
+        rect metal4 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
+        add_length $net metal4 [expr {$right - $left + 0.4}]
+        via via3 $left $y 0.32
+        via via3 $right $y 0.32
+        continue
+    }
     lassign $spine_end($net<) left_low left_high
     lassign $spine_end($net>) right_low right_high
     set low [expr {min($left_low, $right_low) + 0.3}]

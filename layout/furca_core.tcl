@@ -167,7 +167,8 @@ set probes {decision decision_b out_p out_n}
 # drawn as mirror images, and trimmed to equal length
 set pairs {
     {inp inn} {drain_p drain_n} {out_p out_n} {set_b reset_b} {decision decision_b} {result_b result}
-    {dac_db dac_d} {dac_store_b dac_store} {bit_on bit_off} {s1 s1b} {s2 s2b} {s3b s3}
+    {dac_db dac_d} {dac_store_b dac_store} {bit_on bit_off} {bit_b bit_balance_out} {s1 s1b} {s2 s2b}
+    {s3b s3}
 }
 
 # Tracks of the comparator's channels, from the bottom up, so that each net of a pair has the
@@ -177,14 +178,15 @@ set track_order {
     sa_nsd   {vss tail {drain_p< drain_n>} {drain_n< drain_p>} {out_p< out_n>} {out_n< out_p>}}
     sa_gate  {comp_clk_b {out_n< out_p>} {out_p< out_n>} {inp< inn>} vdd {inn< inp>}}
     sa_psd   {vdd tail {drain_p< drain_n>} {drain_n< drain_p>} {out_p< out_n>} {out_n< out_p>}}
+    mux_gate {{bit_on bit_off} cal calb}
 }
 
 set split_nets {inp inn drain_p drain_n out_p out_n decision decision_b}
 
-# Bridges stacked over the tall input pair, each pair's two at mirrored places in the stack, so
-# that every bridge has its partner's neighbours.
+# Bridges stacked over a row at the pitch given, each pair's two at mirrored places in the stack, so
+# that every bridge has its partner's neighbours. A row grows to hold its stack.
 set bridge_order {
-    sa,p {drain_p out_p inp inn out_n drain_n}
+    sa,p {0.7 {drain_p out_p inp inn out_n drain_n}}
 }
 
 # Spines placed by hand. The supplies run at both edges and the tail on the axis, so that neither
@@ -704,6 +706,11 @@ foreach stage $stages {
         if {$part in {n p}} {
             lassign [row_extent $stage,$part] low high
             set height [expr {$high - $low + 2 * $row_margin}]
+            if {[dict exists $bridge_order $stage,$part]} {
+                lassign [dict get $bridge_order $stage,$part] pitch names
+                set stack [expr {[llength $names] * $pitch + 0.6}]
+                set height [expr {max($height, $stack)}]
+            }
             if {$part eq "n"} {
                 set gate_line($stage,n) [expr {$y + $height - $row_margin}]
             } else {
@@ -856,20 +863,21 @@ foreach net [array names spines] {
 # two bridges of a pair run side by side over a row of devices where they can, clear of the tracks,
 # and other bridges keep 4 um away.
 set bridges {}
-dict for {row names} $bridge_order {
+dict for {row stack} $bridge_order {
+    lassign $stack pitch names
     lassign $row_span($row) row_low row_high
     set middle [expr {($row_low + $row_high) / 2.0}]
     set count [llength $names]
     set index 0
     foreach net $names {
-        set y [expr {$middle + ($index - ($count - 1) / 2.0) * 0.7}]
+        set y [expr {$middle + ($index - ($count - 1) / 2.0) * $pitch}]
         incr index
         lappend bridges [list $net $y]
     }
 
     # every half spine of the stack passes under every bridge of it
-    set stack_low [expr {$middle - ($count - 1) / 2.0 * 0.7 - 0.3}]
-    set stack_high [expr {$middle + ($count - 1) / 2.0 * 0.7 + 0.3}]
+    set stack_low [expr {$middle - ($count - 1) / 2.0 * $pitch - 0.3}]
+    set stack_high [expr {$middle + ($count - 1) / 2.0 * $pitch + 0.3}]
     foreach net $names {
         foreach half [list $net< $net>] {
             lassign $spine_end($half) low high

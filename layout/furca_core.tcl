@@ -179,6 +179,7 @@ set track_order {
     sa_gate  {comp_clk_b {out_n< out_p>} {out_p< out_n>} {inp< inn>} vdd {inn< inp>}}
     sa_psd   {vdd tail {drain_p< drain_n>} {drain_n< drain_p>} {out_p< out_n>} {out_n< out_p>}}
     mux_gate {{bit_on bit_off} cal calb}
+    driver_gate {{bit_on bit_off} {s1 dac2_on dac2_off} {s1b dac3_on dac3_off} +vss}
 }
 
 set split_nets {inp inn drain_p drain_n out_p out_n decision decision_b}

@@ -50,9 +50,9 @@ The analog top is `furca_modulator` (spice/) and the logic top is `furca_logic` 
 Every figure below comes from `signoff run signoff/furca.toml`, which simulates the schematic netlists
 in ngspice with the kit's models at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and
 capacitors high) and fast (ff, 1.98 V, 85 C, low), and at five fixed-seed mismatch samples at tt where
-the row asks for them. The comparator core is not drawn yet, so no figure comes from an extracted
-layout, and the real-number model is not built yet. Each row gives the worst figure and where it
-occurred.
+the row asks for them. These figures were taken before the comparator core was drawn, so they come from
+the schematic netlists. The drawn core's own figures are under Comparator core layout, and the
+real-number model is not built yet. Each row gives the worst figure and where it occurred.
 
 | Row | Bench | Worst (schematic) | Where | Limit |
 |---|---|---|---|---|
@@ -80,12 +80,69 @@ tt and fast, missed), the DAC settling after enable (1.9 us at slow, against 2 u
 the divider's vcm tap (1.5 mV at fast, against 2 mV). `signoff/pending` lists every row that is not
 met, with its figure and reason, and every part that is not built yet.
 
+## Comparator core layout
+
+The leaf furca_core (StrongARM, SR latch, calibration mux, retiming latches and DAC switch drivers) is
+drawn in Magic by `layout/furca_core.tcl` with the kit's own device generators. furca_front and
+furca_dac stay schematic. Every bench that uses the core, in `signoff/furca.toml` as well, simulates
+the extracted netlist with wiring capacitance (no wire resistance).
+
+![furca_core layout](doc/furca_core_layout.png)
+
+The devices stand in five stages, from the bottom up: the StrongARM, the SR latch with its buffers,
+the mode inverters with the calibration mux and the bit buffers, the retiming latches, and the DAC
+switch drivers. Each stage has an nfet row and a pfet row with their taps, and channels of metal2
+tracks between the rows. Metal1 stubs join each contact to its net's track, and metal3 spines join a
+net's tracks across channels. The supplies run on spines at both edges.
+
+Every stage is a mirror image about the vertical axis, with the two nets of each pair (out_p and out_n,
+set_b and reset_b, decision and decision_b, result_b and result, dac_db and dac_d, bit_on and bit_off,
+s1 and s1b, s2 and s2b, s3b and s3) at mirrored places. The input pair is interdigitated (inp, inn,
+inp, inn about the axis, from the left) with the tail switch on the axis and a dummy on each side of
+every finger pair. A net of the StrongARM or the SR latch that crosses the axis is drawn as two halves,
+each the mirror image of the other net's opposite half, and its halves meet on a metal4 bridge. The
+bridges of the StrongARM are stacked over the input pair with each pair's two at mirrored places in
+the stack. The extracted capacitances of the pairs of the StrongARM and the SR latch agree within
+0.1 fF. Those of the later pairs agree within 0.4 fF, because the mode nets (cal, calb, force and
+force_b) are not mirrored.
+
+The figures below come from `signoff run signoff/furca_core.toml` on the extracted core, against the
+same edge bench on the schematic core (`signoff sim signoff/furca_core.toml edge --schematic` at slow
+and fast, and `signoff sim signoff/furca.toml edge` at tt before the core was drawn).
+
+| Check | Result |
+|---|---|
+| area | 3768 um2 (43.8 x 86.0 um) |
+| wiring capacitance | 431.8 fF |
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS, Magic and Netgen | 120 devices and 17 ports match |
+| planted layout fault (an inp finger drawn over an inn finger) | caught by LVS |
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| DAC edge movement, extracted (spread_ps) | 1.6 ps | 0.4 ps | 0.3 ps | 20 ps |
+| the same, schematic | 0.3 ps | 3.9 ps | 0.6 ps | |
+| rising against falling edge, extracted (asymmetry_ps) | 9.7 ps | 4.9 ps | 8.1 ps | 20 ps |
+| the same, schematic | 0.08 ps | 0.22 ps | 4.2 ps | |
+| unresolved edge cases of 10, extracted | 2 (missed) | 2 (missed) | 2 (missed) | 0 |
+| the same, schematic | 2 | 0 | 2 | |
+
+On the schematic the unresolved cases at tt and fast are the two 10 uV inputs. On the extracted core
+they are the 10 uV and 100 uV inputs of one sign (positive at tt and fast, negative at slow), which
+points to an offset of 0.1 to 1 mV that the wiring still adds. The spread is taken over the cases that
+resolve. Mismatch was not simulated on the extracted core.
+
+Device sizes are kept in one table at the top of the script, in the netlist's terms (total w, l, nf),
+and a finger of a multi-finger device is drawn as its own device. A change of w needs only that
+table. The script also writes `build/layout/furca_core.wires` (wire length of each matched net by
+layer) and `build/layout/furca_core.tracks` (the tracks of every channel).
+
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine, which runs the benches at every
 corner and holds each figure to the specification. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Icarus Verilog, Tcl and the
-sky130A kit under `PDK_ROOT`.
+SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Icarus Verilog, Tcl, Magic,
+Netgen, KLayout and the sky130A kit under `PDK_ROOT`.
 
 ## Use
 
@@ -100,6 +157,9 @@ Run the tests of the project's own measurement scripts:
 | Target | What it does |
 |---|---|
 | `make logic` | compiles the control logic for ngspice's d_cosim (`build/furca_logic`) |
+| `make layout` | draws the comparator core in Magic (`build/layout/furca_core.gds`) |
+| `make core` | the layout, then `signoff run signoff/furca_core.toml`: DRC, LVS, extraction and the edge bench on the extracted core |
+| `make png` | the picture of the layout in `doc/furca_core_layout.png` |
 | `make sim` | the whole modulator on transistors, converting 125 nA and 875 nA (bench `transfer`) |
 | `make wake` | pulses enable and converts 500 nA to the first word (bench `wake`) |
 | `make test` | pytest on the measurement scripts |
@@ -112,9 +172,10 @@ Run the tests of the project's own measurement scripts:
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block |
+| `layout/` | the Magic script that draws the comparator core |
 | `rtl/` | control logic and decimator, and the wrapper for d_cosim |
 | `benches/` | ngspice decks, one per bench |
-| `scripts/` | the coefficient bench and its ngspice runner |
+| `scripts/` | the coefficient bench, its ngspice runner and the layout picture |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design failures |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |

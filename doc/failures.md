@@ -1,7 +1,7 @@
 # Design failures
 
 Each failure met while designing Furca, with its cause and its fix. All were seen in schematic
-simulations.
+simulations, except those of the drawn comparator core, which were seen on its extracted netlist.
 
 ## OTA and integrators
 
@@ -70,6 +70,37 @@ evaluation kick moves the gates by tens of millivolts through the mux, and y1's 
 decoupled divider tap absorb the kick differently. Wider mux switches with 100 fF behind them did not
 help, and no fix is in place yet.
 
+**Extracted core coupled the clock and the switch drives unequally.** The first drawn core took its
+tracks in order of need and gave each net one spine. Extracted at tt (`signoff sim
+signoff/furca_core.toml edge`), 4 of the 10 edge cases did not resolve and the DAC edge moved 25.7 ps
+between rising and falling. The inp track ran beside the comparator clock's, which coupled 0.72 fF to
+inp against 0.18 fF to inn, and bit_on's spine ran 0.3 um from cal's over 30 um, which loaded bit_on
+with 1.6 fF more than bit_off. The comparator's channels now take their tracks from a table, spines
+keep one free place on each side and those of a pair two, and the supplies run at the edges. The next
+run gave 2.5 ps of asymmetry.
+
+**Offset of more than 1 mV from wiring that crosses the axis.** With the pair totals balanced within
+0.3 fF, the extracted core still failed to flip for inputs up to 1 mV of one sign. A net that crosses
+the axis on one track cannot be the mirror image of its partner, and drain_p had 1.5 fF more
+coupling to the tail than drain_n, because the common-centroid input pair put drain_p's contacts
+between tail contacts. The input pair is now interdigitated, so that the mirror maps inp onto inn,
+and every net of the StrongARM and the SR latch that crosses the axis is drawn as two halves joined
+by a metal4 bridge, each half the mirror image of the partner's other half. The bridges are stacked
+over the input pair with each pair's two at mirrored places, and the tail reset turns its drain
+against the tail switch's, which leaves every StrongARM pair within 0.1 fF. The extracted core now
+misses the 10 uV and 100 uV cases of one sign (positive at tt and fast, negative at slow), where the
+schematic misses both 10 uV cases, so a residual offset of 0.1 to 1 mV remains and its cause is not
+found.
+
+**DAC edge asymmetry of about 10 ps on the extracted core.** With the mirrored halves the edge's
+rising and falling delays differ by 9.7 to 12 ps at tt, against 0.08 ps on the schematic, while the
+capacitances of bit_on and bit_off and of each switch-drive pair agree within 0.25 fF. Wiring the
+switch drives as mirrored halves balanced them within 0.06 fF and left 12 ps. A vss shield between
+the main DAC's drives and the second DAC's in the drivers' gate channel halved their coupling and
+gave 9.7 ps. The drives of the second and direct DACs come from a NOR on one side and a NAND on the
+other, so their edges, and what they couple into s1 and s1b, differ between the two directions. The
+cause is not confirmed.
+
 ## DAC
 
 **Ratios built with nf.** The models scale a corner's threshold shift with an instance's total width,
@@ -137,6 +168,11 @@ switches unbalanced the comparator's inputs by tens of uV, so the edge bench hol
 
 **Integrator 2 coefficient bench left its OTA off.** Its enable was written as a resistor to ground
 instead of a source, so y2 sat near 0 V and k2 read 0.0065. The enable is now a source through 50 ohm.
+
+**Edge bench probes lost on the extracted core.** signoff rewrites a probe of a drawn cell's inner
+net into the flat netlist's name, and with the quantizer and the core inside it both named xcore it
+turned v(xcore.xcore.decision) into v(xcore.xcore_decision), which does not exist. The bench names
+the quantizer xquantizer, as the modulator does, and the core labels decision and decision_b.
 
 **Coefficient bench linked the cosimulation image without end.** The rewritten sim_args path matched
 the pattern that found it, so the link was made again inside itself. The pattern now takes absolute

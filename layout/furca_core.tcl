@@ -164,7 +164,7 @@ set stages {sa sr mux latch driver}
 set ports {vdd vss inp inn comp_clk_b gclk gclk_b cal force bit dec s1 s1b s2 s2b s3 s3b}
 set probes {decision decision_b out_p out_n}
 
-# drawn as mirror images, and trimmed to equal length
+# matched pairs, drawn as mirror images
 set pairs {
     {inp inn} {drain_p drain_n} {out_p out_n} {set_b reset_b} {decision decision_b} {result_b result}
     {dac_db dac_d} {dac_store_b dac_store} {bit_on bit_off} {bit_b bit_balance_out} {s1 s1b} {s2 s2b}
@@ -173,7 +173,8 @@ set pairs {
 
 # Tracks of the comparator's channels, from the bottom up, so that each net of a pair has the
 # same switching neighbours as its partner and no clock runs beside an input. Names in braces
-# share a track, and +net is a shield of that net across the channel.
+# share a track, net< and net> are the halves of a split net left and right of the axis, and +net
+# is a shield of that net across the channel.
 set track_order {
     sa_nsd   {vss tail {drain_p< drain_n>} {drain_n< drain_p>} {out_p< out_n>} {out_n< out_p>}}
     sa_gate  {comp_clk_b {out_n< out_p>} {out_p< out_n>} {inp< inn>} vdd {inn< inp>}}
@@ -200,7 +201,7 @@ set spine_at {
 }
 
 # tracks drawn symmetric about the axis
-set centred {vdd vss tail drain_p drain_n inp inn comp_clk_b}
+set centred {vdd vss tail comp_clk_b}
 
 # grid in um
 set column_pitch 1.6
@@ -297,7 +298,8 @@ proc device_geometry {def} {
         bbox [list $xmin $ymin $xmax $ymax]]
 }
 
-# one finger, generated once for each size and orientation
+# One finger, generated once for each size and orientation, with no guard ring since the rows have
+# their own taps. The new cell is written at once so that its geometry can be read back.
 proc finger_def {model w l row} {
     global definitions
     set key "$model/$w/$l/$row"

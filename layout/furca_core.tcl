@@ -192,12 +192,24 @@ set bridge_order {
 }
 
 # Spines placed by hand. The supplies run at both edges and the tail on the axis, so that neither
-# runs beside one net of a pair alone.
+# runs beside one net of a pair alone, and the StrongARM's halves run close to their contacts.
 set spine_at {
     vdd        {-19.6 19.6}
     vss        {-18.2 18.2}
     tail       {0}
-    comp_clk_b {-7.0}
+    drain_n<   {-1.4}
+    drain_p>   {1.4}
+    inn<       {-2.8}
+    inp>       {2.8}
+    inp<       {-4.9}
+    inn>       {4.9}
+    drain_p<   {-6.3}
+    drain_n>   {6.3}
+    out_p<     {-7.7}
+    out_n>     {7.7}
+    out_n<     {-9.1}
+    out_p>     {9.1}
+    comp_clk_b {-11.2}
 }
 
 # tracks drawn symmetric about the axis

@@ -103,7 +103,7 @@ every finger pair. A net of the StrongARM or the SR latch that crosses the axis 
 each the mirror image of the other net's opposite half, and its halves meet on a metal4 bridge. The
 bridges of the StrongARM are stacked over the input pair with each pair's two at mirrored places in
 the stack. The extracted capacitances of the pairs of the StrongARM and the SR latch agree within
-0.1 fF. Those of the later pairs agree within 0.4 fF, because the mode nets (cal, calb, force and
+0.1 fF. Those of the later pairs agree within 0.6 fF, because the mode nets (cal, calb, force and
 force_b) are not mirrored.
 
 The figures below come from `signoff run signoff/furca_core.toml` on the extracted core, against the
@@ -112,24 +112,24 @@ and fast, and `signoff sim signoff/furca.toml edge` at tt before the core was dr
 
 | Check | Result |
 |---|---|
-| area | 3768 um2 (43.8 x 86.0 um) |
-| wiring capacitance | 431.8 fF |
+| area | 3641 um2 (43.8 x 83.1 um) |
+| wiring capacitance | 426.1 fF |
 | DRC, KLayout deck and Magic's full rules | no violation |
 | LVS, Magic and Netgen | 120 devices and 17 ports match |
 | planted layout fault (an inp finger drawn over an inn finger) | caught by LVS |
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| DAC edge movement, extracted (spread_ps) | 1.6 ps | 0.4 ps | 0.3 ps | 20 ps |
+| DAC edge movement, extracted (spread_ps) | 2.2 ps | 0.4 ps | 0.1 ps | 20 ps |
 | the same, schematic | 0.3 ps | 3.9 ps | 0.6 ps | |
-| rising against falling edge, extracted (asymmetry_ps) | 9.7 ps | 4.9 ps | 8.1 ps | 20 ps |
+| rising against falling edge, extracted (asymmetry_ps) | 1.5 ps | 7.2 ps | 2.0 ps | 20 ps |
 | the same, schematic | 0.08 ps | 0.22 ps | 4.2 ps | |
 | unresolved edge cases of 10, extracted | 2 (missed) | 2 (missed) | 2 (missed) | 0 |
 | the same, schematic | 2 | 0 | 2 | |
 
 On the schematic the unresolved cases at tt and fast are the two 10 uV inputs. On the extracted core
-they are the 10 uV and 100 uV inputs of one sign (positive at tt and fast, negative at slow), which
-points to an offset of 0.1 to 1 mV that the wiring still adds. The spread is taken over the cases that
+they are the positive 10 uV and 100 uV inputs at every corner, which points to an offset of 0.1 to
+1 mV that the wiring still adds. The spread is taken over the cases that
 resolve. Mismatch was not simulated on the extracted core.
 
 Device sizes are kept in one table at the top of the script, in the netlist's terms (total w, l, nf),

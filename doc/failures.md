@@ -88,22 +88,25 @@ and every net of the StrongARM and the SR latch that crosses the axis is drawn a
 by a metal4 bridge, each half the mirror image of the partner's other half. The bridges are stacked
 over the input pair with each pair's two at mirrored places, and the tail reset turns its drain
 against the tail switch's, which leaves every StrongARM pair within 0.1 fF. The extracted core now
-misses the 10 uV and 100 uV cases of one sign (positive at tt and fast, negative at slow), where the
-schematic misses both 10 uV cases, so a residual offset of 0.1 to 1 mV remains. Two ngspice runs at tt
-on edited copies of the extracted netlist place it in the StrongARM's own wiring. With only the
+misses the 10 uV and 100 uV cases of one sign at every corner, where the schematic misses both 10 uV
+cases, so a residual offset of 0.1 to 1 mV remains. Two ngspice runs at tt on edited copies of the
+extracted netlist, made before the StrongARM's spines were placed by hand, place it in the
+StrongARM's own wiring. With only the
 capacitors that touch inp, inn, tail, drain_p, drain_n, out_p and out_n kept, the same two cases
 fail, and with just those removed the two 10 uV cases fail, as on the schematic. Which of those
 capacitors sets it is not found.
 
-**DAC edge asymmetry of about 10 ps on the extracted core.** With the mirrored halves the edge's
-rising and falling delays differ by 9.7 to 12 ps at tt, against 0.08 ps on the schematic, while the
+**DAC edge asymmetry of up to 12 ps on the extracted core.** With the mirrored halves the edge's
+rising and falling delays differed by 9.7 to 12 ps at tt, against 0.08 ps on the schematic, while the
 capacitances of bit_on and bit_off and of each switch-drive pair agree within 0.25 fF. Wiring the
 switch drives as mirrored halves balanced them within 0.06 fF and left 12 ps. A vss shield between
 the main DAC's drives and the second DAC's in the drivers' gate channel halved their coupling and
 gave 9.7 ps. The drives of the second and direct DACs come from a NOR on one side and a NAND on the
 other, so their edges, and what they couple into s1 and s1b, differ between the two directions. In
 the same two edited runs the asymmetry is 2.9 ps with only the StrongARM's capacitors and 9.0 ps
-without them, so it comes from the wiring of the latches and drivers. The cause is not confirmed.
+without them, so it comes from the wiring of the latches and drivers. Placing the StrongARM's half
+spines by hand next to their contacts also moved the later stages' spines and gave 1.5 ps at tt,
+7.2 ps at slow and 2.0 ps at fast. The cause is not confirmed.
 
 ## DAC
 

@@ -129,8 +129,8 @@ and fast, and `signoff sim signoff/furca.toml edge` at tt before the core was dr
 
 On the schematic the unresolved cases at tt and fast are the two 10 uV inputs. On the extracted core
 they are the positive 10 uV and 100 uV inputs at every corner, which points to an offset of 0.1 to
-1 mV that the wiring still adds. The spread is taken over the cases that
-resolve. Mismatch was not simulated on the extracted core.
+1 mV that the wiring still adds. The spread is taken over the cases that resolve. Mismatch was not
+simulated on the extracted core.
 
 Device sizes are kept in one table at the top of the script, in the netlist's terms (total w, l, nf),
 and a finger of a multi-finger device is drawn as its own device. A change of w needs only that

@@ -4,8 +4,10 @@ CORNER ?= tt
 PYTHON ?= build/venv/bin/python
 SYSTEM_PYTHON ?= /usr/bin/python3
 RTL := rtl/furca_ctrl.sv rtl/furca_sinc2.sv rtl/furca_logic.sv rtl/furca_cosim.sv
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/furca_core.gds
 
-.PHONY: all logic sim wake calibration test signoff clean
+.PHONY: all logic layout core png sim wake calibration test signoff clean
 
 all: logic
 
@@ -16,15 +18,30 @@ build/furca_logic: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -o $@ $(RTL)
 
-sim: logic
+layout: $(LAYOUT)
+
+# Magic waits at its prompt after a script error, so it reads from /dev/null and the GDS is checked afterwards
+$(LAYOUT): layout/furca_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/furca_core.tcl < /dev/null > magic.log 2>&1
+	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+core: layout
+	$(SIGNOFF) run signoff/furca_core.toml
+
+png: layout
+	klayout -zz -r scripts/layout_png.py
+
+sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) transfer --corner $(CORNER)
 
-wake: logic
+wake: logic layout
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER)
 
 # thirty mismatch samples of the calibration, recorded in doc/calibration.md; too long for CI
 CALIBRATION_SAMPLES := 30
-calibration: logic
+calibration: logic layout
 	$(SIGNOFF) sim $(CONFIG) coefficient --corner tt --samples $(CALIBRATION_SAMPLES) --out build/signoff/calibration
 	tclsh scripts/calibration_record.tcl build/signoff/calibration/spec/coefficient $(CALIBRATION_SAMPLES) \
 		"the run \`signoff sim signoff/furca.toml coefficient --corner tt --samples $(CALIBRATION_SAMPLES)\`" doc/calibration.md
@@ -36,7 +53,7 @@ $(PYTHON):
 test: logic $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

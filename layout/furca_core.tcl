@@ -25,12 +25,12 @@ set devices {
     {reset_inv_n        nfet_01v8     0.42 0.5  1 reset_b          out_n            vss                 sr     n {3}}
     {sr_nand_q_pa       pfet_01v8     1    0.25 1 decision         set_b            vdd                 sr     p {-2}}
     {sr_nand_q_pb       pfet_01v8     1    0.25 1 decision         decision_b       vdd                 sr     p {-1}}
-    {sr_nand_q_na       nfet_01v8     1    0.15 1 decision         set_b            sr_nand_q_stack     sr     n {-2}}
-    {sr_nand_q_nb       nfet_01v8     1    0.15 1 sr_nand_q_stack  decision_b       vss                 sr     n {-1}}
+    {sr_nand_q_na       nfet_01v8     1    0.15 1 decision         decision_b       sr_nand_q_stack     sr     n {-1}}
+    {sr_nand_q_nb       nfet_01v8     1    0.15 1 sr_nand_q_stack  set_b            vss                 sr     n {-2}}
     {sr_nand_qb_pa      pfet_01v8     1    0.25 1 decision_b       reset_b          vdd                 sr     p {2}}
     {sr_nand_qb_pb      pfet_01v8     1    0.25 1 decision_b       decision         vdd                 sr     p {1}}
-    {sr_nand_qb_na      nfet_01v8     1    0.15 1 decision_b       reset_b          sr_nand_qb_stack    sr     n {2}}
-    {sr_nand_qb_nb      nfet_01v8     1    0.15 1 sr_nand_qb_stack decision         vss                 sr     n {1}}
+    {sr_nand_qb_na      nfet_01v8     1    0.15 1 decision_b       decision         sr_nand_qb_stack    sr     n {1}}
+    {sr_nand_qb_nb      nfet_01v8     1    0.15 1 sr_nand_qb_stack reset_b          vss                 sr     n {2}}
     {decision_inv_p     pfet_01v8     1    0.25 1 result_b         decision         vdd                 sr     p {-4}}
     {decision_inv_n     nfet_01v8     0.5  0.15 1 result_b         decision         vss                 sr     n {-4}}
     {decision_b_inv_p   pfet_01v8     1    0.25 1 result           decision_b       vdd                 sr     p {4}}

@@ -12,7 +12,12 @@ xbuf_t0 t0 vss vss vdd vdd t0_a sky130_fd_sc_hd__buf_2
 xbuf_t1 t1 vss vss vdd vdd t1_a sky130_fd_sc_hd__buf_2
 xbuf_t2 t2 vss vss vdd vdd t2_a sky130_fd_sc_hd__buf_2
 xbuf_t3 t3 vss vss vdd vdd t3_a sky130_fd_sc_hd__buf_2
-xbuf_clk clk vss vss vdd vdd clk_a sky130_fd_sc_hd__clkbuf_4
+
+* clock gate
+* The clock stops low at the input while en is low, so the clock path and the core draw no switching
+* current in power-down. en rises just after a rising edge, so the first gated pulse is only a few
+* nanoseconds short, inside the bias phase.
+xgate_clk clk en vss vss vdd vdd clk_a sky130_fd_sc_hd__and2_4
 
 * bias and references
 xbias vdd vss en_a ib1 ib2 ib3 ib4 furca_bias

@@ -21,6 +21,12 @@ proc coefficient::k2 {slope_high slope_low input_high input_low period} {
     return [expr {($slope_low - $slope_high) * $period / $step}]
 }
 
+# c is half the direct DAC's step at the comparator node, in units of the nominal k1
+proc coefficient::c {steered dumped} {
+    variable k1_nominal_mv
+    return [expr {($steered - $dumped) / 2.0 / ($k1_nominal_mv * 1e-3)}]
+}
+
 proc coefficient::error_pct {value nominal} {
     return [expr {abs($value - $nominal) / $nominal * 100.0}]
 }
@@ -60,10 +66,15 @@ proc coefficient::main {} {
     set k2 [coefficient::k2 [ngspice::figure $values slope_high] [ngspice::figure $values slope_low] \
         [ngspice::figure $values input_high] [ngspice::figure $values input_low] [ngspice::figure $values period]]
 
+    # direct path at the calibrated code
+    set values [ngspice::values [ngspice::simulate direct benches/coefficient_direct.sp $root $folder $header $netlist [coefficient::bits $code trimmed]]]
+    set c [coefficient::c [ngspice::figure $values direct_steered] [ngspice::figure $values direct_dumped]]
+
     puts "trim_code = $code"
     puts "k1_mv = [format %.4f $k1]"
     puts "k1_untrimmed_mv = [format %.4f $k1_nominal_code]"
     puts "k2 = [format %.5f $k2]"
+    puts "c = [format %.5f $c]"
     puts "k1_error_pct = [format %.4f [coefficient::error_pct $k1 $k1_nominal_mv]]"
     puts "k1_untrimmed_error_pct = [format %.4f [coefficient::error_pct $k1_nominal_code $k1_nominal_mv]]"
     puts "k2_error_pct = [format %.4f [coefficient::error_pct $k2 $k2_nominal]]"

@@ -50,3 +50,18 @@ def test_code_bits_least_significant_first(run_tcl):
 @pytest.mark.parametrize("code", ["16", "-1", "7.5", "seven", "{}"])
 def test_code_outside_the_bank_fails(run_tcl, code):
     assert fails(run_tcl, f"coefficient::bits {code} trimmed")
+
+
+def test_c_is_half_the_direct_step_in_units_of_k1(run_tcl):
+    # 100 kOhm times 1 uA is 100 mV, half of it is one nominal k1
+    assert float(value(run_tcl, "coefficient::c 0.800 0.700")) == pytest.approx(1.0)
+    assert float(value(run_tcl, "coefficient::c 0.755 0.700")) == pytest.approx(0.55)
+
+
+def test_c_keeps_the_sign_of_the_step(run_tcl):
+    assert float(value(run_tcl, "coefficient::c 0.700 0.800")) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("steered", ["", "nan", "0.8V"])
+def test_c_needs_two_numbers(run_tcl, steered):
+    assert fails(run_tcl, f"coefficient::c {{{steered}}} 0.7")

@@ -1,4 +1,4 @@
-Furca calibration on the whole modulator, to the valid flag
+Furca calibration on the whole modulator, to the final trim code
 .include $ROOT/benches/system.inc
 
 iphoto iin 0 500n
@@ -6,11 +6,12 @@ vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 62.3n 125n)
 venable enable_source 0 pwl(0 0 500n 0 501n {vdd})
 
 .control
-save v(vdd) v(valid) v(t0) v(t1) v(t2) v(t3)
-tran 1n 11u 0 1n
+save v(vdd) v(cal) v(t0) v(t1) v(t2) v(t3)
+* The run stops soon after the search, since the logic sets the final code at the edge where cal falls.
+tran 1n 8.6u 0 1n
 let half = v(vdd)[0] / 2
-meas tran t_valid when v(valid)=$&half rise=1
-let t_trim = t_valid - 1u
+meas tran t_final when v(cal)=$&half fall=1
+let t_trim = t_final + 50n
 meas tran trim0 find v(t0) at=$&t_trim
 meas tran trim1 find v(t1) at=$&t_trim
 meas tran trim2 find v(t2) at=$&t_trim

@@ -1,14 +1,15 @@
-Furca transfer at 125 nA and 875 nA, one wake, the input stepped between the first and the fourth word
+Furca transfer at 125 nA and 875 nA, one wake, the input stepped between the first and the third word
 .include $ROOT/benches/system.inc
 
-* The step falls between the first word's window and the fourth's, which therefore see one input each.
-iphoto iin 0 pwl(0 125n 30u 125n 30.1u 875n)
+* The step follows the edge that closes the first word's window, and the third word's window opens at
+* the next edge, so each word sees one input but for the first sample of the third, which weighs 1/4096.
+iphoto iin 0 pwl(0 125n 26.4u 125n 26.5u 875n)
 vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 62.3n 125n)
 venable enable_source 0 pwl(0 0 500n 0 501n {vdd})
 
 .control
 save v(vdd) v(strobe) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12)
-tran 1n 50.8u 0 1n
+tran 1n 42.8u 0 1n
 let half = v(vdd)[0] / 2
 
 * first word
@@ -22,8 +23,8 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12
   let weight = weight * 2
 end
 
-* fourth word
-meas tran t_word_high when v(strobe)=$&half rise=4
+* third word
+meas tran t_word_high when v(strobe)=$&half rise=3
 let t_read = t_word_high + 20n
 let word_high = 0
 let weight = 1

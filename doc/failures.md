@@ -39,6 +39,14 @@ next ramp crossed the threshold early and the search kept bits it should have cl
 A strong reset switch now acts only while rst and cal are both high, when the photodiode is parked
 and the summing node is light, and the search lands on code 2 (k1 0.7% off).
 
+**Integrator 2 coefficient 11.4% low at slow after trim.** R2 was drawn for 62.5 kOhm at tt and
+follows res_high_po, while the shared trim code corrects only the MIM capacitors, so T/(R2 C2) after
+trim was 3.5% low at tt and 11.4% low at slow. R2 is now 61.4 kOhm and R3 101.6 kOhm, so that slow
+and fast err by about the same amount in opposite directions. Centring cannot remove the spread
+itself. The sheet resistance runs from 277 to 370 Ohm/sq across the corners, and its temperature
+coefficient narrows the ratio of R2 at slow to R2 at fast only to about 1.22, so T/(R2 C2) stays
+about 10% off at slow and at fast. Holding it within 7% needs a trim that corrects the resistors too.
+
 ## Comparator core
 
 **Power-down leakage of 0.88 uA at fast and 85 C.** Minimum-length logic pfets leaked about 52 nA per
@@ -118,6 +126,13 @@ integration, with which the current is flat.
 2.09 us at tt and 2.59 us at slow, longer than the 16-cycle bias phase, because the two taps' time
 constants interact through the middle leg. About 0.11 us per tap gives 1.15 and 1.43 us.
 
+## Modulator top
+
+**Power-down current of 1.26 uA at fast and 85 C with the clock running.** While enable was low the
+clock buffer and the core's clock path still toggled at 8 MHz, and the same bench gave 19 nA with the
+clock stopped. A kit and2 cell in place of the clock buffer now holds the analog clock low while en
+is low.
+
 ## Logic
 
 **d_cosim output count.** An output vector declared one bit short gave "mismatched XSPICE/co-simulator
@@ -141,3 +156,9 @@ instead of a source, so y2 sat near 0 V and k2 read 0.0065. The enable is now a 
 **Coefficient bench linked the cosimulation image without end.** The rewritten sim_args path matched
 the pattern that found it, so the link was made again inside itself. The pattern now takes absolute
 paths only, and a test checks that one link is made.
+
+**A looser time step lost DAC charge in the calibration.** With a maximum step of 5 ns instead of
+1 ns, the wake bench at tt lost part of the main DAC's charge at each clock edge, so the calibration
+ramps ended about 40 mV short, the search chose code 10 instead of 7, vcm rippled by 6.6 mV and y2
+ran to 1.5 V after release. The whole-modulator decks keep the 1 ns step and end at their last
+figure instead.

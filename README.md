@@ -47,31 +47,38 @@ The analog top is `furca_modulator` (spice/) and the logic top is `furca_logic` 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/furca.toml`, which simulates the schematic netlists
-in ngspice with the kit's models at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and
-capacitors high) and fast (ff, 1.98 V, 85 C, low), and at five fixed-seed mismatch samples at tt where
-the row asks for them. The comparator core is not drawn yet, so no figure comes from an extracted
-layout, and the real-number model is not built yet. Each row gives the worst figure and where it
-occurred.
+The figures below come from `signoff`, which simulates the schematic netlists in ngspice with the
+kit's models at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high)
+and fast (ff, 1.98 V, 85 C, low), and at five fixed-seed mismatch samples at tt where the row asks for
+them. The rows marked (r) were rerun bench by bench with `signoff sim` at the three corners, without
+mismatch samples, after the analog clock was gated and R2 and R3 were centred. The other rows come
+from the last whole `signoff run signoff/furca.toml`, which preceded those changes. The comparator
+core is not drawn yet, so no figure comes from an extracted layout, and the real-number model is not
+built yet. Each row gives the worst figure and where it occurred.
 
 | Row | Bench | Worst (schematic) | Where | Limit |
 |---|---|---|---|---|
-| sinc2 word at 500 nA, error from half of full scale | wake | 0.49% | slow | 2% |
+| sinc2 word at 500 nA, error from half of full scale (r) | wake | 0.49% | slow | 2% |
 | the same over mismatch | wake | 0.61% | tt, sample 1 | 2% |
-| sinc2 words at 125 nA and 875 nA, error | transfer | 0.17% | tt | 2% |
-| enable to valid | wake | 9.88 us | all corners | 12 us |
-| k1 after trim, error | coefficient | 1.92% | fast | 5% |
+| sinc2 words at 125 nA and 875 nA, error (r) | transfer | 0.17% | tt | 2% |
+| enable to valid (r) | wake | 9.88 us | all corners | 12 us |
+| k1 after trim, error (r) | coefficient | 0.25% | tt | 5% |
 | the same over mismatch | coefficient | 5.8% (missed) | tt, sample 1 | 5% |
-| k1 at code 7, error (reported) | coefficient | 13.8% | fast | none |
-| k2 after trim, error (reported) | coefficient | 11.4% | slow | none |
+| k1 at code 7, error, reported (r) | coefficient | 13.8% | fast | none |
+| k2 after trim, error, reported (r) | coefficient | 9.8% | slow and fast | none |
 | DAC edge movement, 10 uV to 100 mV | edge | 5.7 ps | slow | 20 ps |
-| active power | wake | 0.84 mW | tt | 1.6 mW |
-| power-down current, clock running, 85 C | powerdown | 1.26 uA | fast | 2 uA |
+| active power (r) | wake | 0.84 mW | tt | 1.6 mW |
+| power-down current, clock running, 85 C (r) | powerdown | 0.020 uA | fast | 2 uA |
 | integrator 1 phase margin | stb1 | 65.5 deg | fast | 55 deg |
-| integrator 2 phase margin | stb2 | 81.9 deg | fast | 55 deg |
+| integrator 2 phase margin (r) | stb2 | 81.9 deg | fast | 55 deg |
 | resonator inverter phase margin | stb3 | 72.2 deg | fast | 55 deg |
 | bias start-up | startup | 0.17 us | slow | 2 us |
 | input-referred noise, estimated from .noise (stretch) | noise | 0.58 pA/rtHz | fast | 1 pA/rtHz |
+
+After trim T/(R2 C2) is 9.8% low at slow, 1.8% low at tt and 9.8% high at fast. The direct path's
+coefficient c, half the direct DAC's step at the comparator node in units of the nominal k1, is 1.10
+at slow, 1.00 at tt and 0.90 at fast. The peak of the two integrators with the resonator closed lies
+at 29.4 kHz at slow, 35.7 kHz at tt and 44.4 kHz at fast.
 
 The project adds rows of its own for the cases of its design review: the power-down current with the
 clock stopped high, stopped low and never started (at most 21 nA at fast and 85 C), the main DAC's
@@ -79,6 +86,10 @@ pattern-dependent charge (39.7 ps at tt, missed), the edge bench's unresolved 10
 tt and fast, missed), the DAC settling after enable (1.9 us at slow, against 2 us) and the ripple of
 the divider's vcm tap (1.5 mV at fast, against 2 mV). `signoff/pending` lists every row that is not
 met, with its figure and reason, and every part that is not built yet.
+
+The planted circuit fault `tests/faults/ota_miller_to_vss.patch` returns the OTA's Miller capacitor to
+vss instead of the output. With it applied to a copy, int2_stability reads 23.1 deg at tt, 25.1 deg
+at slow and 18.7 deg at fast, against 55 deg.
 
 ## Tools
 

@@ -45,7 +45,7 @@ trim was 3.5% low at tt and 11.4% low at slow. R2 is now 61.4 kOhm and R3 101.6 
 and fast err by about the same amount in opposite directions. Centring cannot remove the spread
 itself. The sheet resistance runs from 277 to 370 Ohm/sq across the corners, and its temperature
 coefficient narrows the ratio of R2 at slow to R2 at fast only to about 1.22, so T/(R2 C2) stays
-about 10% off at slow and at fast. Holding it within 7% needs a trim that corrects the resistors too.
+9.8% off at slow and at fast. Holding it within 7% needs a trim that corrects the resistors too.
 
 ## Comparator core
 
@@ -131,7 +131,7 @@ constants interact through the middle leg. About 0.11 us per tap gives 1.15 and 
 **Power-down current of 1.26 uA at fast and 85 C with the clock running.** While enable was low the
 clock buffer and the core's clock path still toggled at 8 MHz, and the same bench gave 19 nA with the
 clock stopped. A kit and2 cell in place of the clock buffer now holds the analog clock low while en
-is low.
+is low, which gives 20 nA with the clock running.
 
 ## Logic
 

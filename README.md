@@ -50,8 +50,9 @@ The analog top is `furca_modulator` (spice/) and the logic top is `furca_logic` 
 The figures below come from `signoff`, which simulates the schematic netlists in ngspice with the
 kit's models at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high)
 and fast (ff, 1.98 V, 85 C, low), and at five fixed-seed mismatch samples at tt where the row asks for
-them. The rows marked (r) were rerun bench by bench with `signoff sim` at the three corners, without
-mismatch samples, after the analog clock was gated and R2 and R3 were centred. The other rows come
+them. The rows marked (r) were rerun bench by bench with `signoff sim` at the three corners after the
+analog clock was gated and R2 and R3 were centred, with five mismatch samples for the coefficient
+bench alone. The other rows come
 from the last whole `signoff run signoff/furca.toml`, which preceded those changes. The comparator
 core is not drawn yet, so no figure comes from an extracted layout, and the real-number model is not
 built yet. Each row gives the worst figure and where it occurred.
@@ -63,7 +64,7 @@ built yet. Each row gives the worst figure and where it occurred.
 | sinc2 words at 125 nA and 875 nA, error (r) | transfer | 0.17% | tt | 2% |
 | enable to valid (r) | wake | 9.88 us | all corners | 12 us |
 | k1 after trim, error (r) | coefficient | 0.25% | tt | 5% |
-| the same over mismatch | coefficient | 5.8% (missed) | tt, sample 1 | 5% |
+| the same over mismatch (r) | coefficient | 7.1% (missed) | tt, sample 3 | 5% |
 | k1 at code 7, error, reported (r) | coefficient | 13.8% | fast | none |
 | k2 after trim, error, reported (r) | coefficient | 9.8% | slow and fast | none |
 | DAC edge movement, 10 uV to 100 mV | edge | 5.7 ps | slow | 20 ps |

@@ -76,7 +76,8 @@ the bias lost its unused fifth output the draws fell otherwise, with codes 2 to 
 calibration the StrongARM compares y1 at 0.3 V, where its lvt pair has a large overdrive and its
 evaluation kick moves the gates by tens of millivolts through the mux, and y1's OTA output and vcal's
 decoupled divider tap absorb the kick differently. Wider mux switches with 100 fF behind them did not
-help, and no fix is in place yet.
+help, and no fix is in place yet. Since the clock gate replaced the clock buffer, which moves both the
+analog clock edge and the draws, the search lands on codes 4 to 8 and k1 ends up 7.1% off at worst.
 
 ## DAC
 

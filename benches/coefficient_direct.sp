@@ -2,7 +2,6 @@ Furca direct DAC step at the comparator node, for c
 .include $ROOT/spice/furca_int2.spice
 
 .param trimmed_0=1 trimmed_1=1 trimmed_2=1 trimmed_3=0
-.param period=125n
 
 vsupply vdd 0 {vdd}
 vcommon common_source 0 0.7

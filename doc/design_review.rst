@@ -112,3 +112,19 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - Enable low resets the logic and the synchroniser asynchronously and powers the analog down; only
        the release is synchronised.
      - ``powerdown`` (rows for the clock stopped high, stopped low and never started).
+   * - 15
+     - SNDR margin at slow used up by k2
+     - After trim T/(R2 C2) is 3.5% low at tt and 11.4% low at slow, because R2 follows res_high_po and
+       the shared code trims only the MIM capacitors, which costs about 1 dB at slow.
+     - costs the margin of sndr_model
+     - R2 and R3 centred so that slow and fast err in opposite directions. The corner spread of R2 stays,
+       so T/(R2 C2) is 9.8% off at slow and at fast, and the 7% of the budget needs a resistor trim.
+     - ``coefficient`` (k2_trimmed, and c at every corner), k2_spread in ``signoff/pending``.
+   * - 16
+     - CI over its CPU budget
+     - 144 CPU minutes now, and the model, the agreement, the logic, the flow and the faults add about
+       75 more, while a two-core machine stops CI at 120 minutes.
+     - breaks CI on a two-core machine
+     - Whole-modulator runs end at their last figure, each bench bounds its run time, and ``.ci/run``
+       prints its CPU time. A looser time step was tried and rejected, since it lost DAC charge.
+     - ``.ci/run`` (its CPU time line).

@@ -1,11 +1,12 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/furca.toml
+CROSSINGS := crossings/furca_crossings.toml
 CORNER ?= tt
 PYTHON ?= build/venv/bin/python
 SYSTEM_PYTHON ?= /usr/bin/python3
 RTL := rtl/furca_ctrl.sv rtl/furca_sinc2.sv rtl/furca_logic.sv rtl/furca_cosim.sv
 
-.PHONY: all logic sim wake test signoff clean
+.PHONY: all logic sim wake test signoff crossings clean
 
 all: logic
 
@@ -31,6 +32,10 @@ test: logic $(PYTHON)
 
 signoff: logic
 	$(SIGNOFF) run $(CONFIG)
+
+# The page is written whatever the verdict, and the target then fails with signoff's status.
+crossings: logic
+	$(SIGNOFF) run $(CROSSINGS); status=$$?; tclsh scripts/crossings.tcl build/signoff/furca_crossings/spec doc/crossings.md && exit $$status
 
 clean:
 	rm -rf build

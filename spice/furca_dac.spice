@@ -2,31 +2,24 @@
 * a low sN gate steers cell N into outN and a low sNb gate into dump
 
 * reference diode
-* every mirror is built from one nmos unit of 0.1 uA and one pmos unit of 0.2 uA, repeated as
-* separate instances, because the models scale corner shifts with each instance's total width
+* every mirror is built from repeated instances of one unit, because the models scale corner shifts
+* with each instance's total width: 0.2 uA nmos units on iref, 0.1 uA nmos units in the direct path
+* and 0.2 uA pmos units
 * lower units long for matching, upper units sixteen times their w/l, so that every lower unit sees the same vds
+* The units on iref are l = 4, not 8. Switching the turnaround on kicks iref through their gates,
+* and with half the length iref recovers within the bias phase, for twice the threshold mismatch.
 * the precise mirrors carry source resistors of about 0.15 V (nmos) and 0.25 V (pmos), which
 * divide the threshold mismatch of the units by about four and leave the poly ratio to set the current
-xref_lower1 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xref_lower2 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xref_lower3 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xref_lower4 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xref_lower5 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xref_lower6 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xref_lower7 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xref_lower8 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xref_lower9 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xref_lower10 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xref_upper1 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_upper2 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_upper3 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_upper4 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_upper5 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_upper6 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_upper7 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_upper8 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_upper9 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_upper10 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_lower1 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower2 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower3 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower4 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_lower5 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xref_upper1 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref_upper2 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref_upper3 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref_upper4 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref_upper5 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 150 kohm at 1 uA, four series segments of the 37.5 kohm unit
 xref_res1 ref_source ref_res1 vss sky130_fd_pr__res_high_po w=1 l=118
 xref_res2 ref_res1 ref_res2 vss sky130_fd_pr__res_high_po w=1 l=118
@@ -37,86 +30,46 @@ cw_iref iref vss 20f
 * turnaround
 * 4 uA, so the pmos gate line recovers from vdd within the bias phase
 * a larger ratio puts more gate area on iref, whose kick at turn-on then outlasts the gate line slew
-xturn_lower1 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower2 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower3 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower4 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower5 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower6 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower7 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower8 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower9 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower10 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower11 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower12 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower13 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower14 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower15 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower16 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower17 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower18 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower19 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower20 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower21 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower22 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower23 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower24 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower25 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower26 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower27 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower28 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower29 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower30 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower31 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower32 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower33 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower34 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower35 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower36 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower37 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower38 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower39 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_lower40 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_upper1 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper2 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper3 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper4 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper5 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper6 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper7 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper8 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper9 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper10 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper11 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper12 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper13 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper14 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper15 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper16 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper17 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper18 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper19 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper20 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper21 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper22 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper23 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper24 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper25 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper26 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper27 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper28 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper29 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper30 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper31 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper32 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper33 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper34 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper35 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper36 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper37 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper38 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper39 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xturn_upper40 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xturn_lower1 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower2 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower3 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower4 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower5 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower6 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower7 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower8 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower9 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower10 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower11 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower12 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower13 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower14 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower15 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower16 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower17 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower18 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower19 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_lower20 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xturn_upper1 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper2 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper3 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper4 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper5 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper6 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper7 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper8 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper9 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper10 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper11 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper12 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper13 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper14 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper15 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper16 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper17 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper18 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper19 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xturn_upper20 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 37.5 kohm, four parallel strings of the reference resistor
 xturn_res_n1_1 turn_source_n turn_res_n1_1 vss sky130_fd_pr__res_high_po w=1 l=118
 xturn_res_n1_2 turn_res_n1_1 turn_res_n1_2 vss sky130_fd_pr__res_high_po w=1 l=118
@@ -215,8 +168,10 @@ xmain_cascode2 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 xmain_cascode3 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmain_cascode4 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmain_cascode5 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmain_switch out1 s1 main_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmain_dump dump s1b main_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Minimum switches, because the charge that their gates kick into main_common is shared unevenly
+* between out1 and dump at the two edges of a pulse, and that charge goes with the gate area.
+xmain_switch out1 s1 main_common vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmain_dump dump s1b main_common vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * dac2 cell, 1.6 uA
 * 156 kohm, narrow, because 10% is enough here
@@ -241,22 +196,14 @@ xdac2_switch out2 s2 dac2_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1
 xdac2_dump dump s2b dac2_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dac2 offset sink, 0.8 uA
-xdac2_sink_lower1 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdac2_sink_lower2 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdac2_sink_lower3 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdac2_sink_lower4 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdac2_sink_lower5 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdac2_sink_lower6 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdac2_sink_lower7 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdac2_sink_lower8 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdac2_sink_upper1 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac2_sink_upper2 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac2_sink_upper3 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac2_sink_upper4 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac2_sink_upper5 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac2_sink_upper6 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac2_sink_upper7 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdac2_sink_upper8 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdac2_sink_lower1 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdac2_sink_lower2 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdac2_sink_lower3 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdac2_sink_lower4 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdac2_sink_upper1 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_sink_upper2 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_sink_upper3 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdac2_sink_upper4 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 187 kohm, narrow, because 10% is enough here
 xdac2_sink_res dac2_sink_source vss vss sky130_fd_pr__res_high_po w=0.5 l=295.2
 xdac2_sink_enable out2 en dac2_sink_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

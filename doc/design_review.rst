@@ -112,3 +112,13 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - Enable low resets the logic and the synchroniser asynchronously and powers the analog down; only
        the release is synchronised.
      - ``powerdown`` (rows for the clock stopped high, stopped low and never started).
+   * - 15
+     - DAC pulse of ones short at tt
+     - The charge bench gives 39.7 to 39.9 ps with its windows swapped or moved 2 us later, so each
+       pulse of ones delivers about 80 ps less than its length at tt. A behavioural loop loses 2.4 dB
+       at -6 dBFS for 80 ps a pulse.
+     - costs SNDR margin at tt
+     - Charge per pulse of ones within 10 ps at every corner, measured with the pattern made through
+       the comparator. The per-pulse and per-one figures go to the real-number model.
+     - ``dacq`` (dac_pulse and dac_pattern rows, pulse_error_ps and one_error_ps printed). The model's
+       use of the two figures is not built yet.

@@ -102,8 +102,8 @@ the degenerated reference diode and 290 um2 of gate. The last 0.2% took until 1.
 enable switch to the bottom of the turnaround turned the kick to -0.14 V (1.65 us), and holding the
 turnaround's source at the reference's in power-down left +0.15 V (1.53 us). The units on iref are
 now w/l = 0.5/4 at 0.2 uA instead of 0.5/8 at 0.1 uA, which leaves 116 um2 of gate and settles in
-0.9 us at slow. The threshold mismatch per unit doubles, and the main DAC's mirror error over five
-samples at slow spreads with a sigma of 0.82%.
+0.9 us at slow. The threshold mismatch of each mirror doubles, and the main DAC's mirror error now has a
+sigma of 0.84% over five samples at tt, against the 0.53% noted above for the longer units.
 
 **Pattern-dependent charge of 40 aC at tt.** The main DAC delivered 40 aC (40 ps at 1 uA) more per
 one in a run of ones than per isolated one at tt, while slow and fast stayed within 4 ps. Solved
@@ -111,16 +111,16 @@ from the two windows, each pulse of ones lost about 80 ps of full-scale current.
 up, and each was probed on main_common, s1, s1b and the summing-node current at both edges.
 
 - The bench took 50 ps steps through the switching edges, which the default charge tolerance of
-  10 fC allows. That misplaced about 30 aC a pulse at tt and 5 aC at slow, which is why tt stood
-  out. The bench now sets chgtol to 1 aC, which agrees with 2 ps steps within 0.3 ps.
+  10 fC allows. That misplaced about 30 aC a pulse at tt and 5 aC at slow, which made tt stand out
+  further. The bench now sets chgtol to 1 aC, which agrees with 2 ps steps within 0.3 ps.
 - In calibration mode, with force driving the DAC latch, the switch drivers began the falling edge
   of a pulse 27 ps (tt) to 37 ps (slow) sooner after its clock edge than the rising edge. Driven by
   the comparator, as in conversion, the two edges follow their clock edges within 1 ps, so the bench
   now makes its pattern through the comparator.
 - The switch gates kick main_common at both edges, while both switches conduct, and the charge is
   shared between out1 and dump differently at the rising and the falling edge. It scales with the
-  gate area, so the switches went from w = 1 to the minimum w = 0.42, which took the converged figure
-  at tt from 49 to 19 ps a pulse in calibration mode.
+  gate area, so the switches went from w = 1 to the minimum w = 0.42, which took the figure at tt
+  from 49 to about 19 ps a pulse in calibration mode.
 - The operating point leaves the SR latch balanced. Its first decision kicked the bias lines, which
   at slow recovered into the first window and gave 43 ps a pulse. The bench starts the latch in the
   state of that decision.

@@ -92,6 +92,10 @@ gained per pulse of ones and per one, in ps of full-scale current, for the real-
 | settling after enable (dac_settle) | dacsettle | 0.9 us | 0.9 us | 0.9 us | 1.6 us |
 | the same over five mismatch samples (dac_settle_mismatch) | dacsettle | 0.9 us | 0.9 us | 0.9 us | 1.6 us |
 
+The shorter reference units of the DAC widen its mismatch. After the change, a `signoff sim` of
+wake at tt gives a 500 nA error of 0.15% on the nominal sample and at most 0.98% over five samples
+(sample 1), against 2%.
+
 The block benches also run once at the crossings of the supply, temperature and passive ranges
 (`make crossings`, outside CI), and doc/crossings.md holds that run's figures.
 

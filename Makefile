@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/furca.toml
+CROSSINGS := crossings/furca_crossings.toml
 CORNER ?= tt
 PYTHON ?= build/venv/bin/python
 SYSTEM_PYTHON ?= /usr/bin/python3
@@ -7,7 +8,7 @@ RTL := rtl/furca_ctrl.sv rtl/furca_sinc2.sv rtl/furca_logic.sv rtl/furca_cosim.s
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/furca_core.gds
 
-.PHONY: all logic layout core png sim wake calibration test signoff clean
+.PHONY: all logic layout core png sim wake calibration crossings test signoff clean
 
 all: logic
 
@@ -55,6 +56,10 @@ test: logic $(PYTHON)
 
 signoff: logic layout
 	$(SIGNOFF) run $(CONFIG)
+
+# The page is written whatever the verdict, and the target then fails with signoff's status.
+crossings: logic
+	$(SIGNOFF) run $(CROSSINGS); status=$$?; tclsh scripts/crossings.tcl build/signoff/furca_crossings/spec doc/crossings.md && exit $$status
 
 clean:
 	rm -rf build

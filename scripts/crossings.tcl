@@ -1,0 +1,209 @@
+# Writes doc/crossings.md from the spec folder of the crossings run.
+
+namespace eval crossings {}
+
+proc crossings::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# one line of comma-separated fields, where a quoted field may hold commas and doubled quotes
+proc crossings::split_csv {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set length [string length $line]
+    for {set i 0} {$i < $length} {incr i} {
+        set char [string index $line $i]
+        if {$quoted} {
+            if {$char eq "\""} {
+                if {[string index $line [expr {$i + 1}]] eq "\""} {
+                    append field "\""
+                    incr i
+                } else {
+                    set quoted 0
+                }
+            } else {
+                append field $char
+            }
+        } elseif {$char eq "\""} {
+            set quoted 1
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $char
+        }
+    }
+    if {$quoted} {
+        error "unclosed quote in: $line"
+    }
+    lappend fields $field
+    return $fields
+}
+
+# rows of values.csv as a list of {row where value unit netlist}
+proc crossings::values {text} {
+    set lines {}
+    foreach line [split [string map {"\r" ""} $text] "\n"] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "values.csv is empty"
+    }
+    set header [crossings::split_csv [lindex $lines 0]]
+    if {$header ne {row where value unit netlist}} {
+        error "values.csv has the header '[lindex $lines 0]'"
+    }
+    if {[llength $lines] == 1} {
+        error "values.csv holds no figure"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [crossings::split_csv $line]
+        if {[llength $fields] != 5} {
+            error "values.csv line has [llength $fields] fields: $line"
+        }
+        set value [lindex $fields 2]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "values.csv line has no number: $line"
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# body rows of table.md as lists of cells, without the header and its rule
+proc crossings::summary {text} {
+    set rows {}
+    set header {}
+    foreach line [split [string map {"\r" ""} $text] "\n"] {
+        set line [string trim $line]
+        if {![string match "|*|" $line]} {
+            continue
+        }
+        set cells {}
+        foreach cell [split [string range $line 1 end-1] "|"] {
+            lappend cells [string trim $cell]
+        }
+        if {$header eq {}} {
+            set header $cells
+        } elseif {![regexp {^[-:| ]+$} $line]} {
+            if {[llength $cells] != [llength $header]} {
+                error "table.md row has [llength $cells] cells against [llength $header]: $line"
+            }
+            lappend rows $cells
+        }
+    }
+    if {$header eq {}} {
+        error "table.md holds no table"
+    }
+    foreach name {Row Limit Worst Unit Where Status} {
+        if {$name ni $header} {
+            error "table.md has no column $name"
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "table.md holds no row"
+    }
+    return [list $header $rows]
+}
+
+proc crossings::markdown {values_text table_text} {
+    set values [crossings::values $values_text]
+    lassign [crossings::summary $table_text] header rows
+
+    # corners in the order of their first figure, where a place such as "slow temp=85" is the
+    # corner slow with its row's own conditions
+    set corners {}
+    foreach entry $values {
+        set corner [lindex [split [lindex $entry 1] " "] 0]
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+    }
+    set names {}
+    foreach entry $values {
+        lassign $entry row where value unit netlist
+        set corner [lindex [split $where " "] 0]
+        set conditions [string trim [string range $where [string length $corner] end]]
+        if {$conditions ne ""} {
+            set value "$value ($conditions)"
+        }
+        if {$row ni $names} {
+            lappend names $row
+            set units($row) $unit
+        }
+        if {[info exists seen($row,$where)]} {
+            error "values.csv gives $row twice at $where"
+        }
+        set seen($row,$where) 1
+        if {[info exists figure($row,$corner)]} {
+            append figure($row,$corner) "; $value"
+        } else {
+            set figure($row,$corner) $value
+        }
+        set kinds($netlist) 1
+    }
+
+    set out {}
+    lappend out "# Crossings"
+    lappend out ""
+    lappend out "This page is generated by scripts/crossings.tcl from the spec folder of `make crossings`,\
+        which runs the block benches of crossings/furca_crossings.toml at the crossings of the supply,\
+        temperature and passive ranges. Its figures come from the [join [lsort [array names kinds]] { and }] netlists.\
+        The configuration defines the corners."
+    lappend out ""
+    lappend out "## Rows"
+    lappend out ""
+    set columns {Row Limit Worst Unit Where Status}
+    lappend out "| [join $columns { | }] |"
+    lappend out "|[string repeat {---|} [llength $columns]]"
+    foreach cells $rows {
+        set line {}
+        foreach name $columns {
+            lappend line [lindex $cells [lsearch -exact $header $name]]
+        }
+        lappend out "| [join $line { | }] |"
+    }
+    lappend out ""
+    lappend out "## Figures by corner"
+    lappend out ""
+    lappend out "| Row | Unit | [join $corners { | }] |"
+    lappend out "|[string repeat {---|} [expr {[llength $corners] + 2}]]"
+    foreach row $names {
+        set line [list $row $units($row)]
+        foreach where $corners {
+            if {[info exists figure($row,$where)]} {
+                lappend line $figure($row,$where)
+            } else {
+                lappend line "not run"
+            }
+        }
+        lappend out "| [join $line { | }] |"
+    }
+    return [join $out "\n"]
+}
+
+proc crossings::write {folder output} {
+    set text [crossings::markdown [crossings::read_file [file join $folder values.csv]] \
+        [crossings::read_file [file join $folder table.md]]]
+    set handle [open $output w]
+    puts $handle $text
+    close $handle
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh scripts/crossings.tcl SPEC_FOLDER OUTPUT"
+        exit 2
+    }
+    crossings::write {*}$argv
+}

@@ -43,7 +43,7 @@ rdump dump dump_src 100
 vdump dump_src 0 0.7
 
 .include $ROOT/spice/furca_quantizer.spice
-xcore vdd vss clk en cal force cmp ref y1 vcal bit dec s1 s1b s2 s2b s3 s3b furca_quantizer
+xquantizer vdd vss clk en cal force cmp ref y1 vcal bit dec s1 s1b s2 s2b s3 s3b furca_quantizer
 xdac vdd vss iref en s1 s1b s2 s2b s3 s3b out1 out2 out3 dump furca_dac
 cbit bit 0 20f
 cdec dec 0 10f
@@ -62,7 +62,7 @@ cw_s3b s3b 0 10f
 
 * The operating point leaves the sr latch balanced, and its first decision then kicks the bias
 * lines, which at slow recover for about 1 us. Start the latch in the state of that decision.
-.ic v(xcore.xcore.decision)=0 v(xcore.xcore.decision_b)={vdd}
+.ic v(xquantizer.xcore.decision)=0 v(xquantizer.xcore.decision_b)={vdd}
 
 .control
 save i(vsum1) v(iref)

@@ -39,7 +39,7 @@ rdump dump dump_src 100
 vdump dump_src 0 0.7
 
 .include $ROOT/spice/furca_quantizer.spice
-xcore vdd vss clk en cal force cmp ref y1 vcal bit dec s1 s1b s2 s2b s3 s3b furca_quantizer
+xquantizer vdd vss clk en cal force cmp ref y1 vcal bit dec s1 s1b s2 s2b s3 s3b furca_quantizer
 xdac vdd vss iref en s1 s1b s2 s2b s3 s3b out1 out2 out3 dump furca_dac
 cbit bit 0 20f
 cdec dec 0 10f

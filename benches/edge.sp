@@ -14,12 +14,47 @@ vforce force_src 0 0
 rforce force_src force 50
 
 * differential input, stepped 5 ns after each rising edge
-* each amplitude (10 uV, 100 uV, 1 mV, 10 mV, 100 mV) is applied with both signs, each time after 100 mV of the other sign
-vcmp cmp_src 0 pwl(0n 0.750000 105n 0.750000 106n 0.699995 230n 0.699995 231n 0.650000 355n 0.650000 356n 0.700005 480n 0.700005 481n 0.750000 605n 0.750000 606n 0.699950 730n 0.699950 731n 0.650000 855n 0.650000 856n 0.700050 980n 0.700050 981n 0.750000 1105n 0.750000 1106n 0.699500 1230n 0.699500 1231n 0.650000 1355n 0.650000 1356n 0.700500 1480n 0.700500 1481n 0.750000 1605n 0.750000 1606n 0.695000 1730n 0.695000 1731n 0.650000 1855n 0.650000 1856n 0.705000 1980n 0.705000 1981n 0.750000 2105n 0.750000 2106n 0.650000 2355n 0.650000 2356n 0.750000)
+* Each amplitude (10 uV, 100 uV, 1 mV, 10 mV, 100 mV) is applied with both signs about the comparator's
+* own trip point, each time after 100 mV of the other sign. The first and second inputs are set apart
+* because the trip point is searched with them before the cases run.
+.param offset=0 first=0 second=0
+vcmp cmp_src 0 pwl(0n {0.7 + (offset + 0.1)/2} 105n {0.7 + (offset + 0.1)/2} 106n {0.7 + first/2}
++ 230n {0.7 + first/2} 231n {0.7 + (offset - 0.1)/2} 355n {0.7 + (offset - 0.1)/2}
++ 356n {0.7 + second/2} 480n {0.7 + second/2} 481n {0.7 + (offset + 0.1)/2}
++ 605n {0.7 + (offset + 0.1)/2} 606n {0.7 + (offset - 100e-6)/2}
++ 730n {0.7 + (offset - 100e-6)/2} 731n {0.7 + (offset - 0.1)/2}
++ 855n {0.7 + (offset - 0.1)/2} 856n {0.7 + (offset + 100e-6)/2}
++ 980n {0.7 + (offset + 100e-6)/2} 981n {0.7 + (offset + 0.1)/2}
++ 1105n {0.7 + (offset + 0.1)/2} 1106n {0.7 + (offset - 1e-3)/2}
++ 1230n {0.7 + (offset - 1e-3)/2} 1231n {0.7 + (offset - 0.1)/2}
++ 1355n {0.7 + (offset - 0.1)/2} 1356n {0.7 + (offset + 1e-3)/2}
++ 1480n {0.7 + (offset + 1e-3)/2} 1481n {0.7 + (offset + 0.1)/2}
++ 1605n {0.7 + (offset + 0.1)/2} 1606n {0.7 + (offset - 10e-3)/2}
++ 1730n {0.7 + (offset - 10e-3)/2} 1731n {0.7 + (offset - 0.1)/2}
++ 1855n {0.7 + (offset - 0.1)/2} 1856n {0.7 + (offset + 10e-3)/2}
++ 1980n {0.7 + (offset + 10e-3)/2} 1981n {0.7 + (offset + 0.1)/2}
++ 2105n {0.7 + (offset + 0.1)/2} 2106n {0.7 + (offset - 0.1)/2}
++ 2355n {0.7 + (offset - 0.1)/2} 2356n {0.7 + (offset + 0.1)/2})
 * both inputs see 100 kohm, so the strongarm kick stays common mode
 rcmp cmp_src cmp 100k
 ccmp cmp 0 50f
-vref ref_src 0 pwl(0n 0.650000 105n 0.650000 106n 0.700005 230n 0.700005 231n 0.750000 355n 0.750000 356n 0.699995 480n 0.699995 481n 0.650000 605n 0.650000 606n 0.700050 730n 0.700050 731n 0.750000 855n 0.750000 856n 0.699950 980n 0.699950 981n 0.650000 1105n 0.650000 1106n 0.700500 1230n 0.700500 1231n 0.750000 1355n 0.750000 1356n 0.699500 1480n 0.699500 1481n 0.650000 1605n 0.650000 1606n 0.705000 1730n 0.705000 1731n 0.750000 1855n 0.750000 1856n 0.695000 1980n 0.695000 1981n 0.650000 2105n 0.650000 2106n 0.750000 2355n 0.750000 2356n 0.650000)
+vref ref_src 0 pwl(0n {0.7 - (offset + 0.1)/2} 105n {0.7 - (offset + 0.1)/2} 106n {0.7 - first/2}
++ 230n {0.7 - first/2} 231n {0.7 - (offset - 0.1)/2} 355n {0.7 - (offset - 0.1)/2}
++ 356n {0.7 - second/2} 480n {0.7 - second/2} 481n {0.7 - (offset + 0.1)/2}
++ 605n {0.7 - (offset + 0.1)/2} 606n {0.7 - (offset - 100e-6)/2}
++ 730n {0.7 - (offset - 100e-6)/2} 731n {0.7 - (offset - 0.1)/2}
++ 855n {0.7 - (offset - 0.1)/2} 856n {0.7 - (offset + 100e-6)/2}
++ 980n {0.7 - (offset + 100e-6)/2} 981n {0.7 - (offset + 0.1)/2}
++ 1105n {0.7 - (offset + 0.1)/2} 1106n {0.7 - (offset - 1e-3)/2}
++ 1230n {0.7 - (offset - 1e-3)/2} 1231n {0.7 - (offset - 0.1)/2}
++ 1355n {0.7 - (offset - 0.1)/2} 1356n {0.7 - (offset + 1e-3)/2}
++ 1480n {0.7 - (offset + 1e-3)/2} 1481n {0.7 - (offset + 0.1)/2}
++ 1605n {0.7 - (offset + 0.1)/2} 1606n {0.7 - (offset - 10e-3)/2}
++ 1730n {0.7 - (offset - 10e-3)/2} 1731n {0.7 - (offset - 0.1)/2}
++ 1855n {0.7 - (offset - 0.1)/2} 1856n {0.7 - (offset + 10e-3)/2}
++ 1980n {0.7 - (offset + 10e-3)/2} 1981n {0.7 - (offset + 0.1)/2}
++ 2105n {0.7 - (offset + 0.1)/2} 2106n {0.7 - (offset - 0.1)/2}
++ 2355n {0.7 - (offset - 0.1)/2} 2356n {0.7 - (offset + 0.1)/2})
 rref ref_src ref 100k
 cref ref 0 50f
 * y1 and vcal at one level, because the off mux gates otherwise unbalance the inputs by tens of uV
@@ -52,6 +87,66 @@ cdec dec 0 10f
 
 .control
 save v(vdd) v(clk) v(s1) v(s1b) v(xquantizer.xcore.decision) v(xquantizer.xcore.decision_b) v(xquantizer.gclk) v(xquantizer.gclk_b)
+
+* trip point after a 100 mV decision of each sign, by bisection over +-2.048 mV to 1 uV in the first
+* four periods, where a decision of 1 means the input lies below the trip point
+let high_below = -2.048e-3
+let high_above = 2.048e-3
+let low_below = -2.048e-3
+let low_above = 2.048e-3
+let step = 0
+while step < 12
+  let first_value = (high_below + high_above)/2
+  let second_value = (low_below + low_above)/2
+  alterparam first = $&first_value
+  alterparam second = $&second_value
+  reset
+  tran 50p 540n
+  meas tran search_supply find v(vdd) at=10n
+  meas tran setup_high find v(xquantizer.xcore.decision) at=200n
+  meas tran after_high find v(xquantizer.xcore.decision) at=325n
+  meas tran setup_low find v(xquantizer.xcore.decision) at=450n
+  meas tran after_low find v(xquantizer.xcore.decision) at=535n
+  let search_half = search_supply/2
+  if (setup_high gt search_half) or (setup_low lt search_half)
+    echo "error: a 100 mV setup decision came out wrong"
+    quit 1
+  end
+  if after_high gt search_half
+    let high_below = first_value
+  else
+    let high_above = first_value
+  end
+  if after_low gt search_half
+    let low_below = second_value
+  else
+    let low_above = second_value
+  end
+  let step = step + 1
+end
+let trip_after_high = (high_below + high_above)/2
+let trip_after_low = (low_below + low_above)/2
+if (abs(trip_after_high) gt 2.047e-3) or (abs(trip_after_low) gt 2.047e-3)
+  echo "error: trip point outside the search range of +-2.048 mV"
+  quit 1
+end
+let trip_offset = (trip_after_high + trip_after_low)/2
+let trip_after_high_uv = 1e6*trip_after_high
+let trip_after_low_uv = 1e6*trip_after_low
+let hysteresis_uv = abs(trip_after_low_uv - trip_after_high_uv)
+let offset_uv = 1e6*trip_offset
+echo "trip_after_high_uv = $&trip_after_high_uv"
+echo "trip_after_low_uv = $&trip_after_low_uv"
+echo "hysteresis_uv = $&hysteresis_uv"
+echo "offset_uv = $&offset_uv"
+
+* the ten cases about the trip point
+let first_case = trip_offset - 10e-6
+let second_case = trip_offset + 10e-6
+alterparam offset = $&trip_offset
+alterparam first = $&first_case
+alterparam second = $&second_case
+reset
 tran 50p 2.825u
 meas tran supply find v(vdd) at=10n
 let half = supply/2
@@ -155,7 +250,10 @@ let margin9 = change9 - max(shut9, shut9b)
 let margin10 = change10 - max(shut10, shut10b)
 let hold_margin_ps = 1e12*min(margin9, margin10)
 
-echo "spread_ps = $&spread_ps"
+* the spread stands for 10 uV to 100 mV only when every case resolved
+if unresolved_cases eq 0
+  echo "spread_ps = $&spread_ps"
+end
 echo "asymmetry_ps = $&asymmetry_ps"
 echo "unresolved_cases = $&unresolved_cases"
 * printed only when both 10 uV decisions came at their own edge

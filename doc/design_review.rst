@@ -138,3 +138,66 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
        the comparator. The per-pulse and per-one figures go to the real-number model.
      - ``dacq`` (dac_pulse and dac_pattern rows, pulse_error_ps and one_error_ps printed). The model's
        use of the two figures is not built yet.
+   * - 18
+     - Calibration offset far above its budget
+     - Five mismatch samples land on codes 5 to 10 against 7 at tt and k1 ends up 5.8% off, while the
+       budget allows 8 mV at 3 sigma. Measured in the calibration configuration the comparator's offset
+       was -14.5 mV in the nominal draw and 35 mV sigma over five samples.
+     - blocks k1_trimmed_mismatch
+     - A calibration preamplifier in the front end, on only while cal is high, takes y1 and vcal, so
+       the StrongARM's kick lands on matched loads and the StrongARM decides near 0.6 V.
+     - ``caltrip`` (calibration_offset at every corner and over five samples), ``coefficient``
+       (k1_trimmed_mismatch), and the 30-sample calibration of ``make calibration`` in
+       ``doc/calibration.md``.
+   * - 19
+     - Edge spread can leave out the 10 uV inputs
+     - After a 100 mV decision of the other sign a 10 uV input did not flip the comparator at tt and
+       fast. The trip point moved 14.5 uV towards the last decision, at reltol 1e-6 as well, because the
+       SR latch's NAND stacks loaded set_b and reset_b by the stored state. The drawn core adds about
+       0.3 mV of offset and, with the first comparator clock, 10 uV of hysteresis from the closing
+       latches' kick.
+     - makes dac_edge easier than specified
+     - set_b and reset_b drive the bottom of each NAND stack, the comparator clock starts about half a
+       nanosecond later, and the edge bench applies its inputs about the trip point that it finds by
+       bisection in the same run. spread_ps is printed only when all ten cases resolve.
+     - ``edge`` (dac_edge, edge_resolved and comparator_hysteresis) in both configurations, on the
+       extracted core.
+   * - 20
+     - DAC settling margin
+     - The main DAC settled to 0.2% in 1.9 us at slow against the 2 us bias phase, on the nominal
+       sample only.
+     - costs wake margin
+     - Main DAC switches at minimum width and shorter reference units.
+     - ``dacsettle`` (dac_settle within 1.6 us at every corner and over five samples), and the
+       crossings in ``doc/crossings.md``.
+   * - 21
+     - Power-down current with the clock running
+     - 1.26 uA at fast and 85 C against 19 nA with the clock stopped, so nearly all of it was the clock
+       toggling the clock buffer and the core's clock path.
+     - costs the power-down budget of 1 uA
+     - The clock is gated with en at the modulator's input.
+     - ``powerdown`` (powerdown_current and the three clock-stopped rows).
+   * - 22
+     - Agreement does not test the SNDR parameters
+     - The first word at a constant input depends on the DAC ratio and hardly on k2, g, c or the delay
+       table, so a model with k2 at nominal would still agree within 1.5%.
+     - sndr_model rests on unchecked parameters
+     - The model takes the code that the transistor calibration chose and coefficients measured at that
+       code, and the agreement bench compares the swings of y1 and y2 too.
+     - The model and the agreement bench are not built yet (``signoff/pending``). The coefficient bench
+       already prints k2 and c at the calibrated code.
+   * - 23
+     - Planted model fault cannot move the model
+     - A patch to the schematic of the drawn leaf leaves its extracted netlist unchanged.
+     - the fault is not caught
+     - The model fault goes into a schematic block whose parameter the model bench measures.
+     - Not built yet, with the model (``signoff/pending``).
+   * - 24
+     - Third-order distortion in the transistor loop
+     - A -6 dBFS sine over 4096 periods at tt showed the third harmonic near -71 dBc, which a
+       behavioural loop reproduces with an 80 ps deficit per pulse of ones.
+     - costs SNDR
+     - The DAC charge per pulse is held within 10 ps at every corner (finding 17), and the model is to
+       carry the measured per-pulse and per-one charges.
+     - ``dacq`` (dac_pulse). The long transistor sine run after the DAC repair has not been run, and the
+       model is not built yet.

@@ -68,14 +68,21 @@ cw_gclk gclk vss 10f
 cw_gclk_b gclk_b vss 10f
 
 * comparator clock
-* two inverters and a nand after gclk, so the retiming latches close before the comparator starts
+* Four inverters and a nand after gclk, so that the retiming latches close before the comparator
+* starts. The long third one adds delay, in which the kick of the closing latches decays on out_p and
+* out_n, and the short fourth keeps the nand's edge sharp. With only two short inverters the drawn
+* core kept 10 uV of hysteresis at tt, and with long last inverters the slow edge raised it at slow.
 xcomp_delay_inv1_p comp_delay1 gclk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp_delay_inv1_n comp_delay1 gclk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcomp_delay_inv2_p comp_delay2 comp_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp_delay_inv2_n comp_delay2 comp_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcomp_clk_nand_pa comp_clk_b comp_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcomp_delay_inv3_p comp_delay3 comp_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcomp_delay_inv3_n comp_delay3 comp_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcomp_delay_inv4_p comp_delay4 comp_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcomp_delay_inv4_n comp_delay4 comp_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcomp_clk_nand_pa comp_clk_b comp_delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcomp_clk_nand_pb comp_clk_b window_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcomp_clk_nand_na comp_clk_b comp_delay2 comp_clk_nand_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcomp_clk_nand_na comp_clk_b comp_delay4 comp_clk_nand_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcomp_clk_nand_nb comp_clk_nand_stack window_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * evaluation window

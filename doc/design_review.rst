@@ -152,7 +152,7 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
    * - 19
      - Edge spread can leave out the 10 uV inputs
      - After a 100 mV decision of the other sign a 10 uV input did not flip the comparator at tt and
-       fast. The trip point moved 14.5 uV towards the last decision, at reltol 1e-6 as well, because the
+       fast. The trip point moved 14.5 uV towards the last decision on the schematic, because the
        SR latch's NAND stacks loaded set_b and reset_b by the stored state. The drawn core adds about
        0.3 mV of offset and, with the first comparator clock, 10 uV of hysteresis from the closing
        latches' kick.
@@ -161,13 +161,14 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
        nanosecond later, and the edge bench applies its inputs about the trip point that it finds by
        bisection in the same run. spread_ps is printed only when all ten cases resolve.
      - ``edge`` (dac_edge, edge_resolved and comparator_hysteresis) in both configurations, on the
-       extracted core.
+       extracted core. At slow the extracted core keeps 24 uV and misses the three rows, which stand in
+       ``signoff/pending``.
    * - 20
      - DAC settling margin
      - The main DAC settled to 0.2% in 1.9 us at slow against the 2 us bias phase, on the nominal
        sample only.
      - costs wake margin
-     - Main DAC switches at minimum width and shorter reference units.
+     - Shorter reference units on iref, which recovers faster from the turnaround's kick at enable.
      - ``dacsettle`` (dac_settle within 1.6 us at every corner and over five samples), and the
        crossings in ``doc/crossings.md``.
    * - 21

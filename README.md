@@ -10,7 +10,13 @@ The comparator is a StrongARM latch that decides at the rising clock edge. A lat
 transparent while the clock is low passes the decision to the DAC switch drivers at the falling edge,
 half a period later, so the edge of the NRZ feedback DAC follows the clock and never the comparator's
 input-dependent regeneration time. A direct DAC path into the comparator's input node compensates the
-added half period of loop delay.
+added half period of loop delay. During calibration a resistor-loaded preamplifier with a gain of
+about 10 sits between y1, vcal and the StrongARM, so that the StrongARM's kick does not reach the two
+inputs and its own offset is divided by that gain.
+
+The comparator core (StrongARM, SR latch, calibration mux, retiming latches and DAC switch drivers) is
+drawn in Magic, and every bench simulates its extracted netlist. The input mux, the calibration
+preamplifier, the clock gate and the comparator's clock stay schematic in furca_front.
 
 ```
               resonator (inverter, T-network, 125 MOhm)
@@ -47,62 +53,81 @@ The analog top is `furca_modulator` (spice/) and the logic top is `furca_logic` 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/furca.toml`, which simulates the schematic netlists
-in ngspice with the kit's models at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and
-capacitors high) and fast (ff, 1.98 V, 85 C, low), and at five fixed-seed mismatch samples at tt where
-the row asks for them. These figures were taken before the comparator core was drawn, so they come from
-the schematic netlists. The drawn core's own figures are under Comparator core layout, and the
-real-number model is not built yet. Each row gives the worst figure and where it occurred.
+Every figure below comes from one `.ci/run` on a clean clone of this tree, which ran `signoff run
+signoff/furca.toml` and `signoff run signoff/furca_core.toml`. The benches simulate in ngspice with the
+kit's models at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high)
+and fast (ff, 1.98 V, 85 C, low), and at five fixed-seed mismatch samples at tt where the row asks for
+them. The comparator core is the extracted netlist of its layout (wiring capacitance) in every bench
+that uses it, and every other block is its schematic, so a row is marked extracted where its bench
+holds the core and schematic where it does not. The real-number model is not built yet. Each row gives
+the worst figure, where it occurred, the limit and the margin to it.
 
-| Row | Bench | Worst (schematic) | Where | Limit |
-|---|---|---|---|---|
-| sinc2 word at 500 nA, error from half of full scale (r) | wake | 0.49% | slow | 2% |
-| the same over mismatch | wake | 0.61% | tt, sample 1 | 2% |
-| sinc2 words at 125 nA and 875 nA, error (r) | transfer | 0.17% | tt | 2% |
-| enable to valid (r) | wake | 9.88 us | all corners | 12 us |
-| k1 after trim, error (r) | coefficient | 0.25% | tt | 5% |
-| the same over mismatch (r) | coefficient | 7.1% (missed) | tt, sample 3 | 5% |
-| k1 at code 7, error, reported (r) | coefficient | 13.8% | fast | none |
-| k2 after trim, error, reported (r) | coefficient | 9.8% | slow and fast | none |
-| DAC edge movement, 10 uV to 100 mV | edge | 5.7 ps | slow | 20 ps |
-| active power (r) | wake | 0.84 mW | tt | 1.6 mW |
-| power-down current, clock running, 85 C (r) | powerdown | 0.020 uA | fast | 2 uA |
-| integrator 1 phase margin | stb1 | 65.5 deg | fast | 55 deg |
-| integrator 2 phase margin (r) | stb2 | 81.9 deg | fast | 55 deg |
-| resonator inverter phase margin | stb3 | 72.2 deg | fast | 55 deg |
-| bias start-up | startup | 0.17 us | slow | 2 us |
-| input-referred noise, estimated from .noise (stretch) | noise | 0.58 pA/rtHz | fast | 1 pA/rtHz |
+| Row | Bench | Netlist | Worst | Where | Limit | Margin |
+|---|---|---|---|---|---|---|
+| sinc2 word at 500 nA, error from half of full scale | wake | extracted core | 0.39% | slow | 2% | 1.61% |
+| the same over mismatch | wake | extracted core | 0.59% | tt, sample 1 | 2% | 1.41% |
+| sinc2 words at 125 nA and 875 nA, error | transfer | extracted core | 0.15% | tt | 2% | 1.85% |
+| enable to valid | wake | extracted core | 9.88 us | every corner | 12 us | 2.12 us |
+| k1 after trim, error | coefficient | extracted core | 0.36% | slow | 5% | 4.64% |
+| the same over mismatch | coefficient | extracted core | 2.28% | tt, sample 5 | 5% | 2.72% |
+| k1 at code 7, error (reported) | coefficient | extracted core | 13.9% | fast | none | |
+| T/(R2 C2) after trim, error (reported) | coefficient | extracted core | 9.8% | slow and fast | none | |
+| DAC edge movement, 10 uV to 100 mV | edge | extracted core | not printed (missed) | slow | 20 ps | |
+| active power | wake | extracted core | 0.85 mW | tt | 1.6 mW | 0.75 mW |
+| power-down current, clock running, 85 C | powerdown | extracted core | 0.020 uA | fast | 2 uA | 1.98 uA |
+| integrator 1 phase margin | stb1 | schematic | 65.5 deg | fast | 55 deg | 10.5 deg |
+| integrator 2 phase margin | stb2 | schematic | 81.9 deg | fast | 55 deg | 26.9 deg |
+| resonator inverter phase margin | stb3 | schematic | 72.2 deg | fast | 55 deg | 17.2 deg |
+| bias start-up | startup | schematic | 0.17 us | slow | 2 us | 1.83 us |
+| input-referred noise, estimated from .noise (stretch) | noise | schematic | 0.65 pA/rtHz | fast | 1 pA/rtHz | 0.35 pA/rtHz |
 
-After trim T/(R2 C2) is 9.8% low at slow, 1.8% low at tt and 9.8% high at fast. The direct path's
-coefficient c, half the direct DAC's step at the comparator node in units of the nominal k1, is 1.10
-at slow, 1.00 at tt and 0.90 at fast. The peak of the two integrators with the resonator closed lies
-at 29.4 kHz at slow, 35.7 kHz at tt and 44.4 kHz at fast.
+At slow the DAC edge row prints no spread, because two of its ten cases do not resolve there (see
+below). At tt and fast every case resolves and the edge moves 2.1 ps and 1.6 ps. The direct path's
+coefficient c is 1.10 at slow, 1.00 at tt and 0.90 at fast, and the peak of the two integrators with
+the resonator closed lies at 29.4 kHz at slow, 35.7 kHz at tt and 44.4 kHz at fast.
 
-The project adds rows of its own for the cases of its design review: the power-down current with the
-clock stopped high, stopped low and never started (at most 21 nA at fast and 85 C), the main DAC's
-pattern-dependent charge, the edge bench's unresolved 10 uV cases (2 of 10 at tt and fast, missed),
-the DAC settling after enable and the ripple of the divider's vcm tap (1.5 mV at fast, against
-2 mV). `signoff/pending` lists every row that is not met, with its figure and reason, and every part
-that is not built yet.
+The project adds rows of its own for the cases of its design review.
 
-The DAC rows were met after that run, in `signoff sim` runs of each bench at the three corners
-(schematic). The charge bench makes its pattern through the comparator and prints the charge lost or
-gained per pulse of ones and per one, in ps of full-scale current, for the real-number model.
+| Row | Bench | Netlist | Worst | Where | Limit | Margin |
+|---|---|---|---|---|---|---|
+| power-down current, clock never started, 85 C | powerdown | extracted core | 0.019 uA | fast | 2 uA | 1.98 uA |
+| power-down current, clock stopped high, 85 C | powerdown | extracted core | 0.021 uA | fast | 2 uA | 1.98 uA |
+| power-down current, clock stopped low, 85 C | powerdown | extracted core | 0.021 uA | fast | 2 uA | 1.98 uA |
+| DAC charge per one, isolated against a run (dac_pattern) | dacq | extracted core | 13.5 ps | slow | 20 ps | 6.5 ps |
+| DAC charge per pulse of ones (dac_pulse) | dacq | extracted core | -27.0 ps (missed) | slow | -10 to 10 ps | |
+| DAC edge, rising against falling | edge | extracted core | 6.9 ps | slow | 20 ps | 13.1 ps |
+| edge cases that do not resolve, of 10 | edge | extracted core | 2 (missed) | slow | 0 | |
+| comparator hysteresis | edge | extracted core | 24 uV (missed) | slow | 5 uV | |
+| comparator offset in calibration | caltrip | extracted core | 0.92 mV | fast | 8 mV | 7.08 mV |
+| the same over mismatch | caltrip | extracted core | 3.90 mV | tt, sample 5 | 8 mV | 4.10 mV |
+| DAC settling after enable | dacsettle | extracted core | 0.9 us | every corner | 1.6 us | 0.7 us |
+| the same over mismatch | dacsettle | extracted core | 0.9 us | every sample | 1.6 us | 0.7 us |
+| ripple of the divider's vcm tap while converting | wake | extracted core | 1.68 mV | fast | 2 mV | 0.32 mV |
 
-| Row | Bench | tt | slow | fast | Limit |
-|---|---|---|---|---|---|
-| charge per one, isolated against a run (dac_pattern) | dacq | 1.6 ps | 3.4 ps | 2.3 ps | 20 ps |
-| charge per pulse of ones (dac_pulse) | dacq | -3.3 ps | 6.8 ps | -4.6 ps | -10 to 10 ps |
-| charge per one, against the pin current (reported) | dacq | -10.7 ps | -460 ps | 493 ps | none |
-| settling after enable (dac_settle) | dacsettle | 0.9 us | 0.9 us | 0.9 us | 1.6 us |
-| the same over five mismatch samples (dac_settle_mismatch) | dacsettle | 0.9 us | 0.9 us | 0.9 us | 1.6 us |
+The charge bench makes its pattern through the comparator and prints the charge gained per pulse of
+ones (-10.7 ps at tt, -27.0 ps at slow, -3.6 ps at fast) and per one against the pin current (-9.2,
+-449 and 491 ps), in time at full-scale current, for the real-number model. With the schematic core
+the pulse figures were -3.3, 6.8 and -4.6 ps, so the drawn drivers move them. The edge bench finds the
+comparator's trip point after a 100 mV decision of each sign by bisection to 1 uV, and applies its ten
+cases about that point. The extracted core's offset there is 0.31 mV at tt, and its hysteresis is
+2 uV at tt, 5 uV at fast and 24 uV at slow. `signoff/pending` lists every row that is not met, with its
+figure and reason, and every part that is not built yet.
 
-The shorter reference units of the DAC widen its mismatch. After the change, a `signoff sim` of
-wake at tt gives a 500 nA error of 0.15% on the nominal sample and at most 0.98% over five samples
-(sample 1), against 2%.
+## Calibration over mismatch
 
-The block benches also run once at the crossings of the supply, temperature and passive ranges
-(`make crossings`, outside CI), and doc/crossings.md holds that run's figures.
+`make calibration` runs the coefficient bench on 30 fixed-seed mismatch samples at tt and writes
+doc/calibration.md. In that record the calibration lands on codes 5 to 9, the k1 error after trim has
+a mean of +0.40% and a sample standard deviation of 1.63%, and the largest is 3.49%. It was run before
+the comparator clock took its last delay stage (see doc/failures.md), which moves the StrongARM's start
+by a fraction of a nanosecond. The calibration trip bench (caltrip) measures the comparator's own
+offset in the calibration configuration, y1 against the divider's vcal tap.
+
+## Crossings
+
+The block benches also ran once at the crossings of the supply, temperature and passive ranges
+(`make crossings`, outside CI), and doc/crossings.md holds that run's figures. That run used the
+schematic core before the SR latch stacks were turned over, before the edge bench searched for the
+trip point and before the clock gate, so its edge and power-down figures are not those of this tree.
 
 ## Comparator core layout
 
@@ -130,31 +155,28 @@ the stack. The extracted capacitances of the pairs of the StrongARM and the SR l
 0.1 fF. Those of the later pairs agree within 0.6 fF, because the mode nets (cal, calb, force and
 force_b) are not mirrored.
 
-The figures below come from `signoff run signoff/furca_core.toml` on the extracted core, against the
-same edge bench on the schematic core (`signoff sim signoff/furca_core.toml edge --schematic` at slow
-and fast, and `signoff sim signoff/furca.toml edge` at tt before the core was drawn).
+The figures below come from `signoff run signoff/furca_core.toml` in the same `.ci/run`, on the
+extracted core with furca_front and furca_dac as schematics.
 
 | Check | Result |
 |---|---|
 | area | 3641 um2 (43.8 x 83.1 um) |
-| wiring capacitance | 426.1 fF |
+| wiring capacitance | 425.9 fF |
 | DRC, KLayout deck and Magic's full rules | no violation |
 | LVS, Magic and Netgen | 120 devices and 17 ports match |
 | planted layout fault (an inp finger drawn over an inn finger) | caught by LVS |
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| DAC edge movement, extracted (spread_ps) | 2.2 ps | 0.4 ps | 0.1 ps | 20 ps |
-| the same, schematic | 0.3 ps | 3.9 ps | 0.6 ps | |
-| rising against falling edge, extracted (asymmetry_ps) | 1.5 ps | 7.2 ps | 2.0 ps | 20 ps |
-| the same, schematic | 0.08 ps | 0.22 ps | 4.2 ps | |
-| unresolved edge cases of 10, extracted | 2 (missed) | 2 (missed) | 2 (missed) | 0 |
-| the same, schematic | 2 | 0 | 2 | |
+| DAC edge movement (spread_ps) | 2.1 ps | not printed (missed) | 1.6 ps | 20 ps |
+| rising against falling edge (asymmetry_ps) | 1.62 ps | 6.9 ps | 0.82 ps | 20 ps |
+| edge cases that do not resolve, of 10 | 0 | 2 (missed) | 0 | 0 |
+| hysteresis | 2 uV | 24 uV (missed) | 5 uV | 5 uV |
+| offset of the trip point (reported) | 314 uV | 148 uV | 638 uV | none |
+| decision time at 10 uV (reported) | 5.0 ns | | 3.1 ns | none |
 
-On the schematic the unresolved cases at tt and fast are the two 10 uV inputs. On the extracted core
-they are the positive 10 uV and 100 uV inputs at every corner, which points to an offset of 0.1 to
-1 mV that the wiring still adds. The spread is taken over the cases that resolve. Mismatch was not
-simulated on the extracted core.
+The two cases that do not resolve at slow are the 10 uV inputs, which the 24 uV of hysteresis there
+keeps on the side of the last decision. Mismatch was not simulated on the extracted core.
 
 Device sizes are kept in one table at the top of the script, in the netlist's terms (total w, l, nf),
 and a finger of a multi-finger device is drawn as its own device. A change of w needs only that
@@ -193,8 +215,15 @@ Run the tests of the project's own measurement scripts:
 | `make test` | pytest on the measurement scripts |
 | `make signoff` | `signoff run signoff/furca.toml`, every bench at every corner |
 | `make crossings` | the block benches at the crossings of the ranges, writing doc/crossings.md |
+| `make calibration` | the coefficient bench on 30 mismatch samples at tt, writing doc/calibration.md |
 
 `CORNER=slow make wake` runs a bench at another corner.
+
+CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test` and
+`signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with its own CPU
+time. On a clean clone of this tree it took 170.4 CPU minutes (26 minutes on eight cores), and both
+configurations ended SIGNOFF OPEN, with every failing row listed in `signoff/pending`. Neither the
+crossings nor the 30-sample calibration runs in CI.
 
 ## Layout of the repository
 
@@ -204,8 +233,8 @@ Run the tests of the project's own measurement scripts:
 | `layout/` | the Magic script that draws the comparator core |
 | `rtl/` | control logic and decimator, and the wrapper for d_cosim |
 | `benches/` | ngspice decks, one per bench |
-| `scripts/` | the coefficient bench, its ngspice runner and the layout picture |
+| `scripts/` | the coefficient bench, its ngspice runner, the crossings and calibration pages and the layout picture |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings run, which CI does not run |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, the crossings and calibration records and the layout picture |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |

@@ -67,13 +67,14 @@ pushed it below -2 V, a level that overstresses its junctions and that differed 
 next. A reset switch now holds the tail at vss.
 
 **Comparator keeps its last decision for 10 uV.** After a 100 mV decision of the other sign, a 10 uV
-input did not flip the comparator at tt and fast. The trip bench found the trip point 14.5 uV to the
-side of the last decision, at the default tolerances and at reltol 1e-6 alike, so the circuit
+input did not flip the comparator at tt and fast. A bisection of the trip point after a decision of
+each sign, on the schematic at tt, put it 14.5 uV to the side of the last decision, so the circuit
 remembered. Every StrongARM node was equal to a few nanovolts at the next edge for either history,
 but the SR latch's set_b and reset_b drove the top of each NAND stack, whose middle node followed
 the stored decision by more than 1 V. Their load, and the kick that they returned through the set
 and reset inverters onto out_p and out_n, therefore differed with the last decision. They now drive
-the bottom of each stack, which leaves a hysteresis under the bench's 1 uV resolution.
+the bottom of each stack, which leaves 1 uV, the search's resolution, at the default tolerances and
+at reltol 1e-6 alike. The edge bench now makes this search before its cases.
 
 **Calibration comparisons are offset under mismatch.** Over five mismatch samples at tt the search
 landed on codes 5 to 10 where the nominal sample lands on 7, and k1 ended up 5.8% off at worst. The
@@ -113,7 +114,19 @@ extracted netlist, made before the StrongARM's spines were placed by hand, place
 StrongARM's own wiring. With only the
 capacitors that touch inp, inn, tail, drain_p, drain_n, out_p and out_n kept, the same two cases
 fail, and with just those removed the two 10 uV cases fail, as on the schematic. Which of those
-capacitors sets it is not found.
+capacitors sets it is not found. The edge bench now finds the trip point by bisection before its
+cases and applies them about it, and finds 314 uV at tt, 148 uV at slow and 638 uV at fast on the
+extracted core. Such an offset is harmless in the loop, but no drawn comparator can resolve 10 uV
+about zero with it.
+
+**Hysteresis of the extracted core.** With the SR latch stacks turned over, the extracted core still
+kept 10 uV of hysteresis at tt, against under 1 uV on the schematic. Two more inverters of L = 1 um
+in the comparator clock, which let the kick of the closing retiming latches decay before the
+evaluation, brought it to 1 uV at tt but 25 uV at slow, and four of them 574 uV at slow, because their
+slow edge into the nand stretched the StrongARM's clock edge. One long inverter followed by a short
+one gives 2 uV at tt and 5 uV at fast in the trip search alone, and 24 uV at slow in the edge bench,
+where the DAC switches load the drivers. The node that carries the memory at slow is not found, so
+the slow corner misses comparator_hysteresis, edge_resolved and, through them, the DAC edge rows.
 
 **DAC edge asymmetry of up to 12 ps on the extracted core.** With the mirrored halves the edge's
 rising and falling delays differed by 9.7 to 12 ps at tt, against 0.08 ps on the schematic, while the
@@ -126,6 +139,11 @@ the same two edited runs the asymmetry is 2.9 ps with only the StrongARM's capac
 without them, so it comes from the wiring of the latches and drivers. Placing the StrongARM's half
 spines by hand next to their contacts also moved the later stages' spines and gave 1.5 ps at tt,
 7.2 ps at slow and 2.0 ps at fast. The cause is not confirmed.
+
+**DAC charge per pulse of ones on the extracted core.** The charge bench gives -10.7 ps at tt,
+-27.0 ps at slow and -3.6 ps at fast with the extracted core, against -3.3, 6.8 and -4.6 ps with the
+schematic core, so the drawn drivers' unequal rising and falling edges reach the main DAC's charge.
+The cause on the drawn core is not found, and dac_pulse misses at tt and slow.
 
 ## DAC
 

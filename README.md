@@ -124,10 +124,11 @@ offset in the calibration configuration, y1 against the divider's vcal tap.
 
 ## Crossings
 
-The block benches also ran once at the crossings of the supply, temperature and passive ranges
-(`make crossings`, outside CI), and doc/crossings.md holds that run's figures. That run used the
-schematic core before the SR latch stacks were turned over, before the edge bench searched for the
-trip point and before the clock gate, so its edge and power-down figures are not those of this tree.
+The block benches also run at the crossings of the supply, temperature and passive ranges with the
+schematic core (`make crossings`, outside CI), and doc/crossings.md holds the figures of the last such
+run, made on this tree. Every row holds there but the DAC edge movement, which is 29.5 ps at slow and
+-20 C with the passives low and 14.9 ps at slow and 85 C. In both, the first case of the bench steers
+earlier than the other rising cases, which agree within 0.1 ps, and `signoff/pending` lists the row.
 
 ## Comparator core layout
 

@@ -145,6 +145,13 @@ spines by hand next to their contacts also moved the later stages' spines and ga
 schematic core, so the drawn drivers' unequal rising and falling edges reach the main DAC's charge.
 The cause on the drawn core is not found, and dac_pulse misses at tt and slow.
 
+**DAC edge spread at the slow crossings.** At slow and -20 C with the passives low the edge bench
+gives 29.5 ps of spread on the schematic core, and 14.9 ps at slow and 85 C, with every case
+resolved. The four later rising cases agree within 0.1 ps, and only the first case, at the run's
+first falling edge, steers early. The 10 uV decision takes 8.2 ns there, far from the falling edge, so
+regeneration does not reach the edge. The start-up of the bench's DAC and drivers is suspected and
+not confirmed.
+
 ## DAC
 
 **Ratios built with nf.** The models scale a corner's threshold shift with an instance's total width,

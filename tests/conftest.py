@@ -21,3 +21,15 @@ def tcl(script, *sources):
 @pytest.fixture
 def run_tcl():
     return tcl
+
+
+def tcl_value(run_tcl, expression, script):
+    """The value of a Tcl expression after sourcing one project script; the script must not fail."""
+    code, out, err = run_tcl(f"puts [{expression}]\n", script)
+    assert code == 0, err
+    return out
+
+
+def tcl_fails(run_tcl, expression, script):
+    code, _, _ = run_tcl(f"{expression}\n", script)
+    return code != 0

@@ -1,19 +1,14 @@
+from functools import partial
+
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, tcl_fails, tcl_value
 
 CASES = ROOT / "tests" / "cases" / "calibration"
 
 
-def value(run_tcl, expression):
-    code, out, err = run_tcl(f"puts [{expression}]\n", "calibration_record.tcl")
-    assert code == 0, err
-    return out
-
-
-def fails(run_tcl, expression):
-    code, _, _ = run_tcl(f"{expression}\n", "calibration_record.tcl")
-    return code != 0
+value = partial(tcl_value, script="calibration_record.tcl")
+fails = partial(tcl_fails, script="calibration_record.tcl")
 
 
 def test_signed_error_keeps_its_side(run_tcl):

@@ -1,15 +1,12 @@
+from functools import partial
+
 import pytest
 
-
-def value(run_tcl, expression):
-    code, out, err = run_tcl(f"puts [{expression}]\n", "coefficient.tcl")
-    assert code == 0, err
-    return out
+from conftest import tcl_fails, tcl_value
 
 
-def fails(run_tcl, expression):
-    code, _, _ = run_tcl(f"{expression}\n", "coefficient.tcl")
-    return code != 0
+value = partial(tcl_value, script="coefficient.tcl")
+fails = partial(tcl_fails, script="coefficient.tcl")
 
 
 def test_k1_is_one_period_of_an_eight_period_ramp(run_tcl):

@@ -142,8 +142,28 @@ spines by hand next to their contacts also moved the later stages' spines and ga
 
 **DAC charge per pulse of ones on the extracted core.** The charge bench gives -10.7 ps at tt,
 -27.0 ps at slow and -3.6 ps at fast with the extracted core, against -3.3, 6.8 and -4.6 ps with the
-schematic core, so the drawn drivers' unequal rising and falling edges reach the main DAC's charge.
-The cause on the drawn core is not found, and dac_pulse misses at tt and slow.
+schematic core, so the drawn drivers' edges reach the main DAC's charge. Probed at slow, the whole
+driver chain is about 0.6 ns slower than on the schematic, because bit_on and bit_off each carry
+15.5 fF of wiring, and s1 and s1b overlap for 630 ps instead of 400 ps. Split between its two edges,
+the charge of a pulse shows its start delayed about 40 ps more than its end, where the schematic
+delays both alike. Three changes were tried at slow on edited copies of the extracted netlist
+(`signoff sim signoff/furca.toml dacq --corner slow`, then ngspice in the run folder):
+
+| Change | Pulse error at slow | At tt |
+|---|---|---|
+| none | -23.9 ps | -10.7 ps |
+| coupling of s1 and s1b to the second and direct DACs' drives moved to vss | -16.8 ps | not run |
+| the retiming latch's output nfets doubled, so bit_on and bit_off fall as fast as they rise | -24.0 ps | not run |
+| the main driver's nor gates 1.4 times wider | +9.9 ps | -9.2 ps |
+| the main driver's nor gates twice as wide | +34.8 ps | not run |
+
+The unedited copy gives -23.9 ps where the bench gives -27.0 ps, because saving the probed nodes
+changes the time steps, so the figure carries about 3 ps of numerical spread. The pulse error moves
+by about 60 ps for a factor of two in the nor gates' width at slow and hardly at tt, so the width that
+meets 10 ps at both corners leaves no margin and was not drawn. The coupling to the other drives
+accounts for about 7 ps, and the rest follows the edge rate of the switch drives. The cause is the
+charge that the main switches' channels and gates exchange with main_common and out1 while both
+conduct, which depends on the edge rates, and no drawn fix is found. dac_pulse misses at tt and slow.
 
 **DAC edge spread at the slow crossings.** At slow and -20 C with the passives low the edge bench
 gives 29.5 ps of spread on the schematic core, and 14.9 ps at slow and 85 C, with every case

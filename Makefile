@@ -8,7 +8,7 @@ RTL := rtl/furca_ctrl.sv rtl/furca_sinc2.sv rtl/furca_logic.sv rtl/furca_cosim.s
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/furca_core.gds
 
-.PHONY: all logic layout core png sim wake calibration crossings test signoff clean
+.PHONY: all logic logic-bench layout core png sim wake calibration crossings test signoff clean
 
 all: logic
 
@@ -18,6 +18,9 @@ logic: build/furca_logic
 build/furca_logic: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -o $@ $(RTL)
+
+logic-bench:
+	$(SIGNOFF) sim $(CONFIG) logic
 
 layout: $(LAYOUT)
 

@@ -192,7 +192,7 @@ at slow and 18.7 deg at fast, against 55 deg.
 
 The project needs `signoff`, the sign-off command of this machine, which runs the benches at every
 corner and holds each figure to the specification. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Icarus Verilog, Tcl, Magic,
+SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Tcl, Magic,
 Netgen, KLayout and the sky130A kit under `PDK_ROOT`.
 
 ## Use
@@ -208,6 +208,7 @@ Run the tests of the project's own measurement scripts:
 | Target | What it does |
 |---|---|
 | `make logic` | compiles the control logic for ngspice's d_cosim (`build/furca_logic`) |
+| `make logic-bench` | the logic bench around the model, the reset test and the lint of the RTL (bench `logic`, doc/logic.md) |
 | `make layout` | draws the comparator core in Magic (`build/layout/furca_core.gds`) |
 | `make core` | the layout, then `signoff run signoff/furca_core.toml`: DRC, LVS, extraction and the edge bench on the extracted core |
 | `make png` | the picture of the layout in `doc/furca_core_layout.png` |
@@ -233,9 +234,10 @@ crossings nor the 30-sample calibration runs in CI.
 | `spice/` | one hand-written subcircuit per block |
 | `layout/` | the Magic script that draws the comparator core |
 | `rtl/` | control logic and decimator, and the wrapper for d_cosim |
+| `verification/` | the logic bench around the model and the reset test of the logic |
 | `benches/` | ngspice decks, one per bench |
 | `scripts/` | the coefficient bench, its ngspice runner, the crossings and calibration pages and the layout picture |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings run, which CI does not run |
-| `doc/` | design review, design failures, the crossings and calibration records and the layout picture |
+| `doc/` | design review, design failures, the logic verification, the crossings and calibration records and the layout picture |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |

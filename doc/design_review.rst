@@ -41,8 +41,8 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
        is 14.8 of 15.
      - blocks k1_trimmed
      - Threshold half a step inside the target (vcal = 0.305 V), codes span -16.8% to +19.2%.
-     - k1_trimmed at three corners and over mismatch (``coefficient``). The logic bench that sweeps the
-       plant's C1 is not built yet.
+     - k1_trimmed at three corners and over mismatch (``coefficient``), and logic_bench (``logic``), whose
+       plants put the ideal code at 0, 7, 8 and 15 and between codes.
    * - 5
      - DAC follows the comparator between forced ramps
      - A decision of "too large" at edge 10 turns the DAC on at 10.5, so the ramp lasts 8.5 periods and
@@ -50,7 +50,8 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - blocks k1_trimmed
      - In calibration the DAC latch takes force alone, DAC2 and the direct DAC dump, and the logic reads
        its own retiming latch.
-     - ``coefficient`` (k1_trimmed). The logic bench that counts 8 DAC periods is not built yet.
+     - ``coefficient`` (k1_trimmed), and logic_bench (``logic``), which times each step's DAC pulse at
+       eight periods from falling edge to falling edge.
    * - 6
      - Calibration step is 11 cycles
      - The decision at edge 10 is retimed at the falling edge and sampled at edge 11.
@@ -111,7 +112,8 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - blocks powerdown_current in use
      - Enable low resets the logic and the synchroniser asynchronously and powers the analog down; only
        the release is synchronised.
-     - ``powerdown`` (rows for the clock stopped high, stopped low and never started).
+     - ``powerdown`` (rows for the clock stopped high, stopped low and never started), and ``logic``
+       (logic_bench and logic_reset, with enable falling while the clock is stopped).
    * - 15
      - SNDR margin at slow used up by k2
      - After trim T/(R2 C2) is 3.5% low at tt and 11.4% low at slow, because R2 follows res_high_po and

@@ -1,12 +1,15 @@
 Furca wake from enable to the first word at 500 nA
 .include $ROOT/benches/system.inc
 
-iphoto iin 0 500n
+* the agreement bench runs this deck at another input
+.param photocurrent=500n
+iphoto iin 0 {photocurrent}
 vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 62.3n 125n)
 venable enable_source 0 pwl(0 0 500n 0 501n {vdd})
 
 .control
 save v(vdd) v(xfurca.vcm) v(enable) v(valid) v(strobe) v(t0) v(t1) v(t2) v(t3) i(vsupply)
++ v(force) v(xfurca.y1) v(xfurca.y2)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12)
 tran 1n 26.6u 0 1n
 let half = v(vdd)[0] / 2
@@ -33,6 +36,18 @@ meas tran trim2 find v(t2) at=$&t_trim
 meas tran trim3 find v(t3) at=$&t_trim
 let trim_code = (trim0 gt half) + 2*(trim1 gt half) + 4*(trim2 gt half) + 8*(trim3 gt half)
 
+* k1 at code 8 from the first calibration ramp, timed as the coefficient bench's ramps
+meas tran t_force_on when v(force)=$&half rise=1
+meas tran t_force_off when v(force)=$&half fall=1
+let t_ramp_start = t_force_on + 36n
+let t_ramp_end = t_force_off + 183.5n
+meas tran y1_ramp_start find v(xfurca.y1) at=$&t_ramp_start
+meas tran y1_ramp_end find v(xfurca.y1) at=$&t_ramp_end
+
+* integrator swings over the first word's 128 periods
+meas tran y1_pp pp v(xfurca.y1) from=$&t_valid to=$&t_word
+meas tran y2_pp pp v(xfurca.y2) from=$&t_valid to=$&t_word
+
 * supply current and vcm while converting
 meas tran i_supply avg i(vsupply) from=$&t_valid to=$&t_word
 meas tran vcm_ripple pp v(xfurca.vcm) from=$&t_valid to=$&t_word
@@ -42,11 +57,17 @@ let sinc2_word = word
 let sinc2_error_pct = abs(word - 2048) / 4096 * 100
 let power_mw = -i_supply * v(vdd)[0] * 1e3
 let vcm_ripple_mv = vcm_ripple * 1e3
+let k1_code8_mv = (y1_ramp_start - y1_ramp_end) / 8 * 1e3
+let y1_pp_mv = y1_pp * 1e3
+let y2_pp_mv = y2_pp * 1e3
 echo "t_valid_us = $&t_valid_us"
 echo "sinc2_word = $&sinc2_word"
 echo "sinc2_error_pct = $&sinc2_error_pct"
 echo "power_mw = $&power_mw"
 echo "trim_code = $&trim_code"
 echo "vcm_ripple_mv = $&vcm_ripple_mv"
+echo "k1_code8_mv = $&k1_code8_mv"
+echo "y1_pp_mv = $&y1_pp_mv"
+echo "y2_pp_mv = $&y2_pp_mv"
 .endc
 .end

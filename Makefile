@@ -8,7 +8,7 @@ RTL := rtl/furca_ctrl.sv rtl/furca_sinc2.sv rtl/furca_logic.sv rtl/furca_cosim.s
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/furca_core.gds
 
-.PHONY: all logic layout core png sim wake calibration crossings test signoff clean
+.PHONY: all logic layout core png sim wake calibration crossings test signoff flow datasheet wake_plot model_plots clean
 
 all: logic
 
@@ -49,7 +49,7 @@ calibration: logic layout
 
 $(PYTHON):
 	$(SYSTEM_PYTHON) -m venv build/venv
-	build/venv/bin/pip install --quiet pytest
+	build/venv/bin/pip install --quiet pytest matplotlib
 
 test: logic $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -60,6 +60,26 @@ signoff: logic layout
 # The page is written whatever the verdict, and the target then fails with signoff's status.
 crossings: logic
 	$(SIGNOFF) run $(CROSSINGS); status=$$?; tclsh scripts/crossings.tcl build/signoff/furca_crossings/spec doc/crossings.md && exit $$status
+
+flow:
+	sh flow/run.sh
+
+# the tables that the last `signoff run` of each configuration left
+SPEC := build/signoff/furca/spec
+CORE_SPEC := build/signoff/furca_core/spec
+RUN ?= the runs `signoff run signoff/furca.toml` and `signoff run signoff/furca_core.toml` on commit $(shell git rev-parse --short HEAD)
+datasheet:
+	tclsh scripts/datasheet.tcl doc/datasheet.md '$(RUN)' $(SPEC) $(CONFIG) $(CORE_SPEC) signoff/furca_core.toml
+
+wake_plot: logic layout $(PYTHON)
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0 --out build/signoff/wake_plot
+	$(PYTHON) scripts/plots.py wake build/signoff/wake_plot/spec/wake/tt doc/wake.png
+
+MODEL_SPECTRUM ?= build/model/sine_slow.txt
+MODEL_TRANSFER ?= build/model/transfer_slow.txt
+model_plots: $(PYTHON)
+	$(PYTHON) scripts/plots.py spectrum $(MODEL_SPECTRUM) doc/model_spectrum.png
+	$(PYTHON) scripts/plots.py transfer $(MODEL_TRANSFER) doc/model_transfer.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,4 @@
+* The cells of bench wake
+* furca_core
+.subckt furca_core vdd vss
+.ends

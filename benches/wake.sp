@@ -6,7 +6,7 @@ vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 62.3n 125n)
 venable enable_source 0 pwl(0 0 500n 0 501n {vdd})
 
 .control
-save v(vdd) v(xfurca.vcm) v(enable) v(valid) v(strobe) v(t0) v(t1) v(t2) v(t3) i(vsupply)
+save v(vdd) v(xfurca.vcm) v(xfurca.y1) v(xfurca.vcal) v(enable) v(valid) v(strobe) v(t0) v(t1) v(t2) v(t3) i(vsupply)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12)
 tran 1n 26.6u 0 1n
 let half = v(vdd)[0] / 2
@@ -48,5 +48,22 @@ echo "sinc2_error_pct = $&sinc2_error_pct"
 echo "power_mw = $&power_mw"
 echo "trim_code = $&trim_code"
 echo "vcm_ripple_mv = $&vcm_ripple_mv"
+
+* waveforms for the datasheet
+let y1 = v(xfurca.y1)
+let vcal = v(xfurca.vcal)
+let code = (v(t0) gt half) + 2*(v(t1) gt half) + 4*(v(t2) gt half) + 8*(v(t3) gt half)
+let data = 0 * v(d0)
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12
+  let data = data + weight * (v(d$bit) gt half)
+  let weight = weight * 2
+end
+let enable_level = v(enable)
+let valid_level = v(valid)
+let strobe_level = v(strobe)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt y1 vcal code data enable_level valid_level strobe_level
 .endc
 .end

@@ -122,6 +122,45 @@ the comparator clock took its last delay stage (see doc/failures.md), which move
 by a fraction of a nanosecond. The calibration trip bench (caltrip) measures the comparator's own
 offset in the calibration configuration, y1 against the divider's vcal tap.
 
+## Logic flow
+
+`flow/run.sh` takes furca_logic with furca_ctrl and furca_sinc2 through the kit's stock
+OpenROAD-flow-scripts (`$FLOW_HOME`, platform sky130hd) from synthesis to a routed layout in
+`build/flow`. `flow/config.mk` and `flow/constraint.sdc` hold the design's settings. The clock is
+8 MHz with 0.25 ns of uncertainty and a 5% derate on every delay. dec is timed from the falling edge,
+because the comparator core's retiming latch is transparent while the clock is low, and enable is not
+timed, because every register waits for its two-stage synchroniser. The flow repairs the design at
+three Liberty corners in one session (ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95). After it, the
+routed design is timed again at ss_100C_1v60 and at ff_n40C_1v95, one corner at a time.
+
+The bench flow (`scripts/flow.tcl`) runs the script and reads its reports. It prints the worst
+setup and hold slack of the two timed corners, the routing violations of the router's final DRC
+report (which must agree with the last count in its log) plus the nets that fail the last antenna
+check, and the leakage of the ff_100C_1v95 corner from the flow's final power report.
+
+| Figure | Result | Corner |
+|---|---|---|
+| setup slack | 23.40 ns | ss_100C_1v60 |
+| hold slack | 0.097 ns | ff_n40C_1v95 |
+| routing and antenna violations | 0 | |
+| leakage | 7.36 uW | ff_100C_1v95 |
+| cells after synthesis | 509 (5435 um2) | |
+| die | 118.6 x 118.6 um, 50% utilisation | |
+
+These figures come from `signoff sim signoff/furca.toml flow` on this tree, which took 2.9 CPU
+minutes.
+
+## Datasheet
+
+`make datasheet` writes doc/datasheet.md from the tables that the last `signoff run` of each
+configuration leaves in `build/signoff/furca/spec` and `build/signoff/furca_core/spec`, and names
+that run. The page gives every row with its typical figure, its worst figure and corner, its limit and
+its source. signoff's models kind calls every transistor figure schematic, so the generator reads the
+cells.spice of each bench's runs and marks a figure extracted where the comparator core in it is the
+netlist that Magic extracted. Figures of the model bench are marked model and those of the flow routed
+layout. The page shows the plots in doc/ that exist, the wake waveforms from `make wake_plot` and the
+model's spectrum and transfer error from `make model_plots`.
+
 ## Crossings
 
 The block benches also run at the crossings of the supply, temperature and passive ranges with the
@@ -193,7 +232,8 @@ at slow and 18.7 deg at fast, against 55 deg.
 The project needs `signoff`, the sign-off command of this machine, which runs the benches at every
 corner and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim, Icarus Verilog, Tcl, Magic,
-Netgen, KLayout and the sky130A kit under `PDK_ROOT`.
+Netgen, KLayout and the sky130A kit under `PDK_ROOT`. The logic's flow needs OpenROAD-flow-scripts
+under `FLOW_HOME`, and the plots need matplotlib, which `make test` installs in its venv.
 
 ## Use
 
@@ -217,6 +257,10 @@ Run the tests of the project's own measurement scripts:
 | `make signoff` | `signoff run signoff/furca.toml`, every bench at every corner |
 | `make crossings` | the block benches at the crossings of the ranges, writing doc/crossings.md |
 | `make calibration` | the coefficient bench on 30 mismatch samples at tt, writing doc/calibration.md |
+| `make flow` | the logic through the OpenROAD flow (`build/flow`) |
+| `make datasheet` | doc/datasheet.md from the tables of the last `signoff run` of both configurations |
+| `make wake_plot` | the wake bench at tt, then its waveforms in `doc/wake.png` |
+| `make model_plots` | the model's spectrum and transfer error from its records, in `doc/` |
 
 `CORNER=slow make wake` runs a bench at another corner.
 
@@ -233,6 +277,7 @@ crossings nor the 30-sample calibration runs in CI.
 | `spice/` | one hand-written subcircuit per block |
 | `layout/` | the Magic script that draws the comparator core |
 | `rtl/` | control logic and decimator, and the wrapper for d_cosim |
+| `flow/` | the OpenROAD flow script of the logic, its settings and constraints |
 | `benches/` | ngspice decks, one per bench |
 | `scripts/` | the coefficient bench, its ngspice runner, the crossings and calibration pages and the layout picture |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

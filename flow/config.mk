@@ -16,7 +16,9 @@ export CORNERS = slow fast hot
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOT_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+# The flow's own hold slack runs a few ps above the one-corner timing after it, so hold is
+# repaired to 0.2 ns.
+export HOLD_SLACK_MARGIN = 0.2
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6

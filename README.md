@@ -140,12 +140,12 @@ check, and the leakage of the ff_100C_1v95 corner from the flow's final power re
 
 | Figure | Result | Corner |
 |---|---|---|
-| setup slack | 23.40 ns | ss_100C_1v60 |
-| hold slack | 0.097 ns | ff_n40C_1v95 |
+| setup slack | 23.34 ns | ss_100C_1v60 |
+| hold slack | 0.200 ns | ff_n40C_1v95 |
 | routing and antenna violations | 0 | |
-| leakage | 7.36 uW | ff_100C_1v95 |
+| leakage | 8.18 uW | ff_100C_1v95 |
 | cells after synthesis | 509 (5435 um2) | |
-| die | 118.6 x 118.6 um, 50% utilisation | |
+| die | 118.6 x 118.6 um, 55% utilisation after hold repair | |
 
 These figures come from `signoff sim signoff/furca.toml flow` on this tree, which took 2.9 CPU
 minutes.

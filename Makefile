@@ -49,7 +49,7 @@ calibration: logic layout
 
 $(PYTHON):
 	$(SYSTEM_PYTHON) -m venv build/venv
-	build/venv/bin/pip install --quiet pytest
+	build/venv/bin/pip install --quiet pytest numpy scipy
 
 test: logic $(PYTHON)
 	$(PYTHON) -m pytest -q tests

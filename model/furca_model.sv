@@ -130,24 +130,23 @@ module furca_model (
             count = $sscanf(line, "%s %f %s", name, value, rest);
             if (count != 2)
                 $fatal(1, "furca_model: %s line %0d does not parse: %s", path, line_number, line);
-            case (name)
-                "period":                   period = value;
-                "full_scale":               full_scale = value;
-                "k1_mv":                    k1_mv = value;
-                "k2":                       k2 = value;
-                "b_mv":                     b_mv = value;
-                "c":                        c = value;
-                "g":                        g = value;
-                "pole1_mhz":                pole1_mhz = value;
-                "pole2_mhz":                pole2_mhz = value;
-                "pole3_mhz":                pole3_mhz = value;
-                "offset_uv":                offset_uv = value;
-                "calibration_threshold_mv": calibration_threshold_mv = value;
-                "calibration_offset_mv":    calibration_offset_mv = value;
-                "pulse_error_ps":           pulse_error_ps = value;
-                "one_error_ps":             one_error_ps = value;
-                default: $fatal(1, "furca_model: %s line %0d has an unknown name %s", path, line_number, name);
-            endcase
+            // Icarus compares strings wrongly in a case statement, so the names are tested in turn.
+            if (name == "period") period = value;
+            else if (name == "full_scale") full_scale = value;
+            else if (name == "k1_mv") k1_mv = value;
+            else if (name == "k2") k2 = value;
+            else if (name == "b_mv") b_mv = value;
+            else if (name == "c") c = value;
+            else if (name == "g") g = value;
+            else if (name == "pole1_mhz") pole1_mhz = value;
+            else if (name == "pole2_mhz") pole2_mhz = value;
+            else if (name == "pole3_mhz") pole3_mhz = value;
+            else if (name == "offset_uv") offset_uv = value;
+            else if (name == "calibration_threshold_mv") calibration_threshold_mv = value;
+            else if (name == "calibration_offset_mv") calibration_offset_mv = value;
+            else if (name == "pulse_error_ps") pulse_error_ps = value;
+            else if (name == "one_error_ps") one_error_ps = value;
+            else $fatal(1, "furca_model: %s line %0d has an unknown name %s", path, line_number, name);
         end
         $fclose(file);
         check_table();

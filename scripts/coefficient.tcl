@@ -42,33 +42,58 @@ proc coefficient::bits {code prefix} {
     return $params
 }
 
+# where a command bench runs: the project root, the run folder, and signoff's header and netlist
+proc coefficient::context {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    return [dict create root [pwd] folder $env(SIGNOFF_DIR) header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST)]
+}
+
+proc coefficient::simulate {context name deck {params {}}} {
+    dict with context {
+        return [ngspice::values [ngspice::simulate $name $deck $root $folder $header $netlist $params]]
+    }
+}
+
+# the trim code that the calibration on the whole modulator chooses
+proc coefficient::calibrate {context} {
+    set values [coefficient::simulate $context calibrate benches/coefficient_calibrate.sp]
+    return [expr {round([ngspice::figure $values trim_code])}]
+}
+
+# k1 in mV at code and at the nominal code 7, from integrator 1's ramps
+proc coefficient::ramps {context code} {
+    set params [concat [coefficient::bits $code trimmed] [coefficient::bits 7 nominal]]
+    set values [coefficient::simulate $context ramp benches/coefficient_ramp.sp $params]
+    set k1 [coefficient::k1_mv [ngspice::figure $values y1_trimmed_start] [ngspice::figure $values y1_trimmed_end]]
+    set k1_nominal_code [coefficient::k1_mv [ngspice::figure $values y1_nominal_start] [ngspice::figure $values y1_nominal_end]]
+    return [list $k1 $k1_nominal_code]
+}
+
+proc coefficient::k2_at {context code} {
+    set values [coefficient::simulate $context integrator2 benches/coefficient_k2.sp [coefficient::bits $code trimmed]]
+    return [coefficient::k2 [ngspice::figure $values slope_high] [ngspice::figure $values slope_low] \
+        [ngspice::figure $values input_high] [ngspice::figure $values input_low] [ngspice::figure $values period]]
+}
+
+proc coefficient::c_at {context code} {
+    set values [coefficient::simulate $context direct benches/coefficient_direct.sp [coefficient::bits $code trimmed]]
+    return [coefficient::c [ngspice::figure $values direct_steered] [ngspice::figure $values direct_dumped]]
+}
+
 proc coefficient::main {} {
     variable k1_nominal_mv
     variable k2_nominal
-    global env
-    set root [pwd]
-    set folder $env(SIGNOFF_DIR)
-    set header $env(SIGNOFF_HEADER)
-    set netlist $env(SIGNOFF_NETLIST)
+    set context [coefficient::context]
 
-    # calibration on the whole modulator
-    set text [ngspice::simulate calibrate benches/coefficient_calibrate.sp $root $folder $header $netlist]
-    set code [expr {round([ngspice::figure [ngspice::values $text] trim_code])}]
-
-    # integrator 1 ramps at the calibrated code and at the nominal code
-    set params [concat [coefficient::bits $code trimmed] [coefficient::bits 7 nominal]]
-    set values [ngspice::values [ngspice::simulate ramp benches/coefficient_ramp.sp $root $folder $header $netlist $params]]
-    set k1 [coefficient::k1_mv [ngspice::figure $values y1_trimmed_start] [ngspice::figure $values y1_trimmed_end]]
-    set k1_nominal_code [coefficient::k1_mv [ngspice::figure $values y1_nominal_start] [ngspice::figure $values y1_nominal_end]]
-
-    # integrator 2 at the calibrated code
-    set values [ngspice::values [ngspice::simulate integrator2 benches/coefficient_k2.sp $root $folder $header $netlist [coefficient::bits $code trimmed]]]
-    set k2 [coefficient::k2 [ngspice::figure $values slope_high] [ngspice::figure $values slope_low] \
-        [ngspice::figure $values input_high] [ngspice::figure $values input_low] [ngspice::figure $values period]]
-
-    # direct path at the calibrated code
-    set values [ngspice::values [ngspice::simulate direct benches/coefficient_direct.sp $root $folder $header $netlist [coefficient::bits $code trimmed]]]
-    set c [coefficient::c [ngspice::figure $values direct_steered] [ngspice::figure $values direct_dumped]]
+    set code [coefficient::calibrate $context]
+    lassign [coefficient::ramps $context $code] k1 k1_nominal_code
+    set k2 [coefficient::k2_at $context $code]
+    set c [coefficient::c_at $context $code]
 
     puts "trim_code = $code"
     puts "k1_mv = [format %.4f $k1]"

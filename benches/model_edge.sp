@@ -1,0 +1,26 @@
+Furca DAC edge delay of each edge case about the comparator's reference, for the model
+.include $ROOT/benches/edge.inc
+
+.control
+save v(vdd) v(clk) v(s1) v(s1b)
+
+* The ten cases of the edge bench in one run, about the reference instead of the trip point, so that
+* no trip search is needed. A case within the comparator's offset does not resolve and is left out.
+alterparam first = -10e-6
+alterparam second = 10e-6
+reset
+tran 50p 2.825u
+meas tran supply find v(vdd) at=10n
+let half = supply/2
+let k = 1
+while k <= 10
+  let fall_index = 2*k
+  meas tran clock_fall when v(clk)=$&half fall=$&fall_index
+  let start = clock_fall - 2n
+  meas tran steer when v(s1)=v(s1b) td=$&start cross=1
+  let edge_delay = steer - clock_fall
+  let case_index = k - 1
+  echo "edge_delay_$&case_index = $&edge_delay"
+  let k = k + 1
+end
+.endc

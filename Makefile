@@ -8,7 +8,7 @@ RTL := rtl/furca_ctrl.sv rtl/furca_sinc2.sv rtl/furca_logic.sv rtl/furca_cosim.s
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/furca_core.gds
 
-.PHONY: all logic layout core png sim wake calibration crossings test signoff clean
+.PHONY: all logic layout core png sim wake model model-transfer calibration crossings test signoff clean
 
 all: logic
 
@@ -39,6 +39,21 @@ sim: logic layout
 
 wake: logic layout
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER)
+
+# the model bench at one corner, slow unless CORNER is given
+MODEL_CORNER = $(if $(filter file,$(origin CORNER)),slow,$(CORNER))
+model: logic layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/signoff/model_$(MODEL_CORNER)
+	@grep -E '^(sndr_db|model_trim_code|trim_code|first_words)' build/signoff/model_$(MODEL_CORNER)/spec/model/$(MODEL_CORNER)/command.log
+
+# the model's transfer at every corner, recorded in doc/model_transfer.md; too long for CI
+MODEL_CORNERS := tt slow fast
+model-transfer: logic layout
+	for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
+	done
+	tclsh scripts/model_transfer.tcl build/model_transfer.csv doc/model_transfer.md \
+		$(foreach corner,$(MODEL_CORNERS),$(corner) build/signoff/model_$(corner)/spec/model/$(corner)/furca_model.parameters)
 
 # thirty mismatch samples of the calibration, recorded in doc/calibration.md; too long for CI
 CALIBRATION_SAMPLES := 30

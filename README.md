@@ -213,6 +213,8 @@ Run the tests of the project's own measurement scripts:
 | `make png` | the picture of the layout in `doc/furca_core_layout.png` |
 | `make sim` | the whole modulator on transistors, converting 125 nA and 875 nA (bench `transfer`) |
 | `make wake` | pulses enable and converts 500 nA to the first word (bench `wake`) |
+| `make model` | block runs and the real-number model at -6 dBFS at slow, or at `CORNER` (bench `model`) |
+| `make model-transfer` | the model's transfer from 0 to 1 uA at every corner, writing doc/model_transfer.md |
 | `make test` | pytest on the measurement scripts |
 | `make signoff` | `signoff run signoff/furca.toml`, every bench at every corner |
 | `make crossings` | the block benches at the crossings of the ranges, writing doc/crossings.md |
@@ -233,6 +235,7 @@ crossings nor the 30-sample calibration runs in CI.
 | `spice/` | one hand-written subcircuit per block |
 | `layout/` | the Magic script that draws the comparator core |
 | `rtl/` | control logic and decimator, and the wrapper for d_cosim |
+| `model/` | the real-number model, its top with the logic, and its sine bench |
 | `benches/` | ngspice decks, one per bench |
 | `scripts/` | the coefficient bench, its ngspice runner, the crossings and calibration pages and the layout picture |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -11,7 +11,7 @@ venable enable_source 0 pwl(0 0 500n 0 501n {vdd})
 save v(vdd) v(xfurca.vcm) v(xfurca.y1) v(xfurca.y2) v(xfurca.vcal) v(enable) v(valid) v(strobe) v(t0) v(t1) v(t2) v(t3) i(vsupply)
 + v(force)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12)
-tran 1n 26.6u 0 1n
+tran 1n 26.6u 0 2n
 let half = v(vdd)[0] / 2
 
 meas tran t_enable when v(enable)=$&half rise=1

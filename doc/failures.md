@@ -288,5 +288,8 @@ paths only, and a test checks that one link is made.
 **A looser time step lost DAC charge in the calibration.** With a maximum step of 5 ns instead of
 1 ns, the wake bench at tt lost part of the main DAC's charge at each clock edge, so the calibration
 ramps ended about 40 mV short, the search chose code 10 instead of 7, vcm rippled by 6.6 mV and y2
-ran to 1.5 V after release. The whole-modulator decks keep the 1 ns step and end at their last
-figure instead.
+ran to 1.5 V after release. A maximum step of 2 ns gives the same trim code, valid time and first
+word at tt as 1 ns (wake, and transfer at 125 and 875 nA) in three quarters of the time, and vcm's
+ripple reads 0.52 instead of 0.59 mV because the peaks are sampled more coarsely. The wake and transfer
+decks take 2 ns, and the calibration and ramp decks of the coefficient bench, which measure k1 to a
+tenth of a percent, keep 1 ns.

@@ -15,44 +15,47 @@ rforce force_src force 50
 * Each amplitude (10 uV, 100 uV, 1 mV, 10 mV, 100 mV) is applied with both signs about the comparator's
 * own trip point, each time after 100 mV of the other sign. The first and second inputs are set apart
 * because the trip point is searched with them before the cases run.
-.param offset=0 first=0 second=0
-vcmp cmp_src 0 pwl(0n {0.7 + (offset + 0.1)/2} 105n {0.7 + (offset + 0.1)/2} 106n {0.7 + first/2}
-+ 230n {0.7 + first/2} 231n {0.7 + (offset - 0.1)/2} 355n {0.7 + (offset - 0.1)/2}
-+ 356n {0.7 + second/2} 480n {0.7 + second/2} 481n {0.7 + (offset + 0.1)/2}
-+ 605n {0.7 + (offset + 0.1)/2} 606n {0.7 + (offset - 100e-6)/2}
-+ 730n {0.7 + (offset - 100e-6)/2} 731n {0.7 + (offset - 0.1)/2}
-+ 855n {0.7 + (offset - 0.1)/2} 856n {0.7 + (offset + 100e-6)/2}
-+ 980n {0.7 + (offset + 100e-6)/2} 981n {0.7 + (offset + 0.1)/2}
-+ 1105n {0.7 + (offset + 0.1)/2} 1106n {0.7 + (offset - 1e-3)/2}
-+ 1230n {0.7 + (offset - 1e-3)/2} 1231n {0.7 + (offset - 0.1)/2}
-+ 1355n {0.7 + (offset - 0.1)/2} 1356n {0.7 + (offset + 1e-3)/2}
-+ 1480n {0.7 + (offset + 1e-3)/2} 1481n {0.7 + (offset + 0.1)/2}
-+ 1605n {0.7 + (offset + 0.1)/2} 1606n {0.7 + (offset - 10e-3)/2}
-+ 1730n {0.7 + (offset - 10e-3)/2} 1731n {0.7 + (offset - 0.1)/2}
-+ 1855n {0.7 + (offset - 0.1)/2} 1856n {0.7 + (offset + 10e-3)/2}
-+ 1980n {0.7 + (offset + 10e-3)/2} 1981n {0.7 + (offset + 0.1)/2}
-+ 2105n {0.7 + (offset + 0.1)/2} 2106n {0.7 + (offset - 0.1)/2}
-+ 2355n {0.7 + (offset - 0.1)/2} 2356n {0.7 + (offset + 0.1)/2})
+.param offset=0 first=0 second=0 lead=0 warm=0
+vcmp cmp_set 0 pwl(0n {0.7 + (offset + 0.1)/2} {lead+105n} {0.7 + (offset + 0.1)/2} {lead+106n} {0.7 + first/2}
++ {lead+230n} {0.7 + first/2} {lead+231n} {0.7 + (offset - 0.1)/2} {lead+355n} {0.7 + (offset - 0.1)/2}
++ {lead+356n} {0.7 + second/2} {lead+480n} {0.7 + second/2} {lead+481n} {0.7 + (offset + 0.1)/2}
++ {lead+605n} {0.7 + (offset + 0.1)/2} {lead+606n} {0.7 + (offset - 100e-6)/2}
++ {lead+730n} {0.7 + (offset - 100e-6)/2} {lead+731n} {0.7 + (offset - 0.1)/2}
++ {lead+855n} {0.7 + (offset - 0.1)/2} {lead+856n} {0.7 + (offset + 100e-6)/2}
++ {lead+980n} {0.7 + (offset + 100e-6)/2} {lead+981n} {0.7 + (offset + 0.1)/2}
++ {lead+1105n} {0.7 + (offset + 0.1)/2} {lead+1106n} {0.7 + (offset - 1e-3)/2}
++ {lead+1230n} {0.7 + (offset - 1e-3)/2} {lead+1231n} {0.7 + (offset - 0.1)/2}
++ {lead+1355n} {0.7 + (offset - 0.1)/2} {lead+1356n} {0.7 + (offset + 1e-3)/2}
++ {lead+1480n} {0.7 + (offset + 1e-3)/2} {lead+1481n} {0.7 + (offset + 0.1)/2}
++ {lead+1605n} {0.7 + (offset + 0.1)/2} {lead+1606n} {0.7 + (offset - 10e-3)/2}
++ {lead+1730n} {0.7 + (offset - 10e-3)/2} {lead+1731n} {0.7 + (offset - 0.1)/2}
++ {lead+1855n} {0.7 + (offset - 0.1)/2} {lead+1856n} {0.7 + (offset + 10e-3)/2}
++ {lead+1980n} {0.7 + (offset + 10e-3)/2} {lead+1981n} {0.7 + (offset + 0.1)/2}
++ {lead+2105n} {0.7 + (offset + 0.1)/2} {lead+2106n} {0.7 + (offset - 0.1)/2}
++ {lead+2355n} {0.7 + (offset - 0.1)/2} {lead+2356n} {0.7 + (offset + 0.1)/2})
+* The model's delay table holds the cases back by lead and turns the decision over twice
+* before them, so that its first case does not follow the operating point's long static bit.
+vwarm cmp_src cmp_set pwl(0 0 105n 0 106n {-0.2*warm} 230n {-0.2*warm} 231n 0)
 * both inputs see 100 kohm, so the strongarm kick stays common mode
 rcmp cmp_src cmp 100k
 ccmp cmp 0 50f
-vref ref_src 0 pwl(0n {0.7 - (offset + 0.1)/2} 105n {0.7 - (offset + 0.1)/2} 106n {0.7 - first/2}
-+ 230n {0.7 - first/2} 231n {0.7 - (offset - 0.1)/2} 355n {0.7 - (offset - 0.1)/2}
-+ 356n {0.7 - second/2} 480n {0.7 - second/2} 481n {0.7 - (offset + 0.1)/2}
-+ 605n {0.7 - (offset + 0.1)/2} 606n {0.7 - (offset - 100e-6)/2}
-+ 730n {0.7 - (offset - 100e-6)/2} 731n {0.7 - (offset - 0.1)/2}
-+ 855n {0.7 - (offset - 0.1)/2} 856n {0.7 - (offset + 100e-6)/2}
-+ 980n {0.7 - (offset + 100e-6)/2} 981n {0.7 - (offset + 0.1)/2}
-+ 1105n {0.7 - (offset + 0.1)/2} 1106n {0.7 - (offset - 1e-3)/2}
-+ 1230n {0.7 - (offset - 1e-3)/2} 1231n {0.7 - (offset - 0.1)/2}
-+ 1355n {0.7 - (offset - 0.1)/2} 1356n {0.7 - (offset + 1e-3)/2}
-+ 1480n {0.7 - (offset + 1e-3)/2} 1481n {0.7 - (offset + 0.1)/2}
-+ 1605n {0.7 - (offset + 0.1)/2} 1606n {0.7 - (offset - 10e-3)/2}
-+ 1730n {0.7 - (offset - 10e-3)/2} 1731n {0.7 - (offset - 0.1)/2}
-+ 1855n {0.7 - (offset - 0.1)/2} 1856n {0.7 - (offset + 10e-3)/2}
-+ 1980n {0.7 - (offset + 10e-3)/2} 1981n {0.7 - (offset + 0.1)/2}
-+ 2105n {0.7 - (offset + 0.1)/2} 2106n {0.7 - (offset - 0.1)/2}
-+ 2355n {0.7 - (offset - 0.1)/2} 2356n {0.7 - (offset + 0.1)/2})
+vref ref_src 0 pwl(0n {0.7 - (offset + 0.1)/2} {lead+105n} {0.7 - (offset + 0.1)/2} {lead+106n} {0.7 - first/2}
++ {lead+230n} {0.7 - first/2} {lead+231n} {0.7 - (offset - 0.1)/2} {lead+355n} {0.7 - (offset - 0.1)/2}
++ {lead+356n} {0.7 - second/2} {lead+480n} {0.7 - second/2} {lead+481n} {0.7 - (offset + 0.1)/2}
++ {lead+605n} {0.7 - (offset + 0.1)/2} {lead+606n} {0.7 - (offset - 100e-6)/2}
++ {lead+730n} {0.7 - (offset - 100e-6)/2} {lead+731n} {0.7 - (offset - 0.1)/2}
++ {lead+855n} {0.7 - (offset - 0.1)/2} {lead+856n} {0.7 - (offset + 100e-6)/2}
++ {lead+980n} {0.7 - (offset + 100e-6)/2} {lead+981n} {0.7 - (offset + 0.1)/2}
++ {lead+1105n} {0.7 - (offset + 0.1)/2} {lead+1106n} {0.7 - (offset - 1e-3)/2}
++ {lead+1230n} {0.7 - (offset - 1e-3)/2} {lead+1231n} {0.7 - (offset - 0.1)/2}
++ {lead+1355n} {0.7 - (offset - 0.1)/2} {lead+1356n} {0.7 - (offset + 1e-3)/2}
++ {lead+1480n} {0.7 - (offset + 1e-3)/2} {lead+1481n} {0.7 - (offset + 0.1)/2}
++ {lead+1605n} {0.7 - (offset + 0.1)/2} {lead+1606n} {0.7 - (offset - 10e-3)/2}
++ {lead+1730n} {0.7 - (offset - 10e-3)/2} {lead+1731n} {0.7 - (offset - 0.1)/2}
++ {lead+1855n} {0.7 - (offset - 0.1)/2} {lead+1856n} {0.7 - (offset + 10e-3)/2}
++ {lead+1980n} {0.7 - (offset + 10e-3)/2} {lead+1981n} {0.7 - (offset + 0.1)/2}
++ {lead+2105n} {0.7 - (offset + 0.1)/2} {lead+2106n} {0.7 - (offset - 0.1)/2}
++ {lead+2355n} {0.7 - (offset - 0.1)/2} {lead+2356n} {0.7 - (offset + 0.1)/2})
 rref ref_src ref 100k
 cref ref 0 50f
 * y1 and vcal at one level, because the off mux gates otherwise unbalance the inputs by tens of uV

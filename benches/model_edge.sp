@@ -8,13 +8,15 @@ save v(vdd) v(clk) v(s1) v(s1b)
 * no trip search is needed. A case within the comparator's offset does not resolve and is left out.
 alterparam first = -10e-6
 alterparam second = 10e-6
+alterparam lead = 250e-9
+alterparam warm = 1
 reset
-tran 50p 2.825u
+tran 50p 3.075u
 meas tran supply find v(vdd) at=10n
 let half = supply/2
 let k = 1
 while k <= 10
-  let fall_index = 2*k
+  let fall_index = 2*k + 2
   meas tran clock_fall when v(clk)=$&half fall=$&fall_index
   let start = clock_fall - 2n
   meas tran steer when v(s1)=v(s1b) td=$&start cross=1

@@ -93,6 +93,29 @@ module furca_model_bench;
         $finish;
     end
 
+    // integrator swings over the first word's periods, from valid to its strobe, sampled every nanosecond
+    real y1_low;
+    real y1_high;
+    real y2_low;
+    real y2_high;
+
+    initial begin
+        @(posedge valid);
+        y1_low = dut.model.y1;
+        y1_high = y1_low;
+        y2_low = dut.model.y2;
+        y2_high = y2_low;
+        while (!data_strobe) begin
+            #1;
+            if (dut.model.y1 < y1_low) y1_low = dut.model.y1;
+            if (dut.model.y1 > y1_high) y1_high = dut.model.y1;
+            if (dut.model.y2 < y2_low) y2_low = dut.model.y2;
+            if (dut.model.y2 > y2_high) y2_high = dut.model.y2;
+        end
+        $display("y1_pp_mv = %.4f", (y1_high - y1_low) * 1e3);
+        $display("y2_pp_mv = %.4f", (y2_high - y2_low) * 1e3);
+    end
+
     // first words after valid
     initial begin
         words_seen = 0;

@@ -98,12 +98,18 @@ proc model::parameter_text {parameters table comment} {
 # Coefficients go to the file at code 7, from which the model scales every code. The comparator's
 # offsets and the calibration threshold keep their nominal values. Their trip searches would take
 # longer than every other block run together, for a fraction of a code and of a decibel.
-proc model::blocks {context code} {
+# A bench that has measured k1 already passes it with the code it was measured at, which saves the ramps.
+proc model::blocks {context code {k1_measured {}}} {
     variable period
     set parameters [dict create]
 
-    lassign [coefficient::ramps $context $code] k1
-    dict set parameters k1_mv [format %.5f [model::at_code_seven $k1 $code]]
+    if {[llength $k1_measured] == 2} {
+        lassign $k1_measured k1 k1_code
+    } else {
+        lassign [coefficient::ramps $context $code] k1
+        set k1_code $code
+    }
+    dict set parameters k1_mv [format %.5f [model::at_code_seven $k1 $k1_code]]
     dict set parameters k2 [format %.5f [model::at_code_seven [coefficient::k2_at $context $code] $code]]
 
     set values [coefficient::simulate $context dac2 benches/coefficient_b.sp [coefficient::bits $code trimmed]]

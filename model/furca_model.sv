@@ -31,6 +31,8 @@ module furca_model (
     real calibration_offset_mv    = 0.0;
     real pulse_error_ps           = 0.0;
     real one_error_ps             = 0.0;
+    real swing_low_mv             = -550.0;
+    real swing_high_mv            = 950.0;
 
     // DAC edge delay after the falling clock edge against the comparator input at the rising edge
     localparam integer TABLE_LIMIT = 64;
@@ -146,6 +148,8 @@ module furca_model (
             else if (name == "calibration_offset_mv") calibration_offset_mv = value;
             else if (name == "pulse_error_ps") pulse_error_ps = value;
             else if (name == "one_error_ps") one_error_ps = value;
+            else if (name == "swing_low_mv") swing_low_mv = value;
+            else if (name == "swing_high_mv") swing_high_mv = value;
             else $fatal(1, "furca_model: %s line %0d has an unknown name %s", path, line_number, name);
         end
         $fclose(file);
@@ -204,6 +208,13 @@ module furca_model (
                        * ($ln(magnitude) - $ln(low)) / ($ln(high) - $ln(low));
         end
         return table_delay_ps[smallest];
+    endfunction
+
+    // an OTA output cannot leave its swing, so an overload holds the state at the rail
+    function automatic real limit(input real value);
+        if (value < swing_low_mv * 1e-3) return swing_low_mv * 1e-3;
+        if (value > swing_high_mv * 1e-3) return swing_high_mv * 1e-3;
+        return value;
     endfunction
 
     function automatic real bank_scale(input logic [3:0] code);
@@ -276,7 +287,8 @@ module furca_model (
         end else begin
             x1 = x1 + capacitor_k1 / scale1 / (full_scale * period) * ((cal ? 0.0 : iin) * step - main_charge)
                  + g / (k2 * period * scale1) * y3 * step;
-            y1 = lag(y1, x1_start, x1, step, pole1_mhz);
+            x1 = limit(x1);
+            y1 = limit(lag(y1, x1_start, x1, step, pole1_mhz));
         end
 
         // integrator 2, with DAC2 centred
@@ -288,7 +300,8 @@ module furca_model (
         end else begin
             x2 = x2 - k2 / scale2 / period * 0.5 * (y1_start + y1) * step
                  + b_mv * 1e-3 / scale2 / period * (second_on - 0.5 * step);
-            y2 = lag(y2, x2_start, x2, step, pole2_mhz);
+            x2 = limit(x2);
+            y2 = limit(lag(y2, x2_start, x2, step, pole2_mhz));
         end
 
         // resonator inverter, whose sign is folded into g

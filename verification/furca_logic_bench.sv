@@ -382,14 +382,12 @@ module furca_logic_bench;
         light_edge = -1;
         convert(2, 1, 82);
 
-        // overload, long enough for the decimator's integrators to wrap
-        // The model's integrators have no output limits, so its loop neither saturates nor settles back
-        // after an overload, and these words are checked against the bit stream alone.
+        // overload, long enough for the decimator's integrators to wrap, then back within range
         scenario = "overload";
         iin = 1.5e-6;
-        convert(140, 0, -1);
+        convert(140, 2, 8);
         iin = 0.5e-6;
-        convert(6, 0, -1);
+        convert(6, 2, 8);
 
         // enable falls with the clock stopped high, then low
         scenario = "clock stopped high";

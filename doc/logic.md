@@ -48,10 +48,9 @@ overloaded at 1.5 uA for 140 words, so that the decimator's integrators wrap, an
 0.5 uA. Enable falls with the clock stopped high and stopped low, and for part of a period while
 converting.
 
-The words during and after the overload are checked against the bit stream only. The model's
-integrators have no output limits. In a trace of the bench, y2 reached -122 V at 1.5 uA, the words lay
-between 3852 and 4096 instead of saturating, and after the return to 0.5 uA the words swung between
-616 and 4038 for the six words checked.
+Every word is checked against the bit stream. From the third word of the overload each word must lie
+within 8 codes of full scale, and from the third word after it within 8 codes of 2048, which holds
+because the model's integrators stop at the OTAs' output swing.
 
 The bench prints `checks = N` and `failures = N`, and a line for each of the first 40 failures.
 

@@ -69,6 +69,7 @@ at least one line of each sign. A file's first delay line replaces the nominal t
 | pole1_mhz, pole2_mhz | MHz | 40 | integrators' closed-loop poles, the loop crossover at the trim code | stb1.sp, stb2.sp |
 | pole3_mhz | MHz | 40 | resonator inverter's closed-loop pole | stb3.sp |
 | pulse_error_ps, one_error_ps | ps | 0 | main DAC charge per pulse and per one, as time at 1 uA | dacq.sp |
+| swing_low_mv, swing_high_mv | mV | -550, 950 | limits of both integrators' outputs about vcm, 0.15 V inside the rails at 1.8 V | not measured |
 | delay | uV, ps | 600 ps flat | DAC edge after the falling clock edge against the comparator input | model_edge.sp |
 | offset_uv | uV | 0 | comparator trip point in conversion | |
 | calibration_threshold_mv | mV | 395 | vcm minus vcal | |

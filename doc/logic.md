@@ -83,7 +83,7 @@ tests/cases/logic/.
 
 ## Results
 
-These figures come from the run `signoff sim signoff/furca.toml logic` on the RTL and the real-number
+These figures come from the run `tclsh scripts/logic.tcl`, the logic bench's command, on the RTL and the real-number
 model with its nominal parameters. The bench, the reset test and the lint took 11.4 s of CPU time
 together.
 
@@ -91,7 +91,7 @@ together.
 |---|---|---|
 | failures | 0 | 0 |
 | unknown_outputs | 0 | 0 |
-| checks | 50728 | |
+| checks | 50870 | |
 | reset_samples | 372905 | |
 
 A trace of the same bench run shows that every wake reached valid 79 edges after enable rose, between 9.75 and 9.87 us depending on the phase

@@ -33,8 +33,8 @@ vcmp cmp_set 0 pwl(0n {0.7 + (offset + 0.1)/2} {lead+105n} {0.7 + (offset + 0.1)
 + {lead+1980n} {0.7 + (offset + 10e-3)/2} {lead+1981n} {0.7 + (offset + 0.1)/2}
 + {lead+2105n} {0.7 + (offset + 0.1)/2} {lead+2106n} {0.7 + (offset - 0.1)/2}
 + {lead+2355n} {0.7 + (offset - 0.1)/2} {lead+2356n} {0.7 + (offset + 0.1)/2})
-* The model's delay table holds the cases back by lead and turns the decision over twice
-* before them, so that its first case does not follow the operating point's long static bit.
+* The cases wait for lead while the decision turns over twice, so that the first case does not
+* follow the operating point's long static bit, which at slow steers its DAC edge 30 ps early.
 vwarm cmp_src cmp_set pwl(0 0 105n 0 106n {-0.2*warm} 230n {-0.2*warm} 231n 0)
 * both inputs see 100 kohm, so the strongarm kick stays common mode
 rcmp cmp_src cmp 100k

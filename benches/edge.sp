@@ -64,8 +64,10 @@ let second_case = trip_offset + 10e-6
 alterparam offset = $&trip_offset
 alterparam first = $&first_case
 alterparam second = $&second_case
+alterparam lead = 250e-9
+alterparam warm = 1
 reset
-tran 50p 2.825u
+tran 50p 3.075u
 meas tran supply find v(vdd) at=10n
 let half = supply/2
 let high = 0.9*supply
@@ -73,34 +75,34 @@ let low = 0.1*supply
 
 * dac steering edge after the falling clock edge of each test case, odd cases switch on
 * a case whose bit did not change finds a later edge, more than 100 ns after its clock, and is counted as unresolved
-meas tran clock_fall1 when v(clk)=$&half fall=2
+meas tran clock_fall1 when v(clk)=$&half fall=4
 let start1 = clock_fall1 - 2n
 meas tran steer1 when v(s1)=v(s1b) td=$&start1 cross=1
-meas tran clock_fall2 when v(clk)=$&half fall=4
+meas tran clock_fall2 when v(clk)=$&half fall=6
 let start2 = clock_fall2 - 2n
 meas tran steer2 when v(s1)=v(s1b) td=$&start2 cross=1
-meas tran clock_fall3 when v(clk)=$&half fall=6
+meas tran clock_fall3 when v(clk)=$&half fall=8
 let start3 = clock_fall3 - 2n
 meas tran steer3 when v(s1)=v(s1b) td=$&start3 cross=1
-meas tran clock_fall4 when v(clk)=$&half fall=8
+meas tran clock_fall4 when v(clk)=$&half fall=10
 let start4 = clock_fall4 - 2n
 meas tran steer4 when v(s1)=v(s1b) td=$&start4 cross=1
-meas tran clock_fall5 when v(clk)=$&half fall=10
+meas tran clock_fall5 when v(clk)=$&half fall=12
 let start5 = clock_fall5 - 2n
 meas tran steer5 when v(s1)=v(s1b) td=$&start5 cross=1
-meas tran clock_fall6 when v(clk)=$&half fall=12
+meas tran clock_fall6 when v(clk)=$&half fall=14
 let start6 = clock_fall6 - 2n
 meas tran steer6 when v(s1)=v(s1b) td=$&start6 cross=1
-meas tran clock_fall7 when v(clk)=$&half fall=14
+meas tran clock_fall7 when v(clk)=$&half fall=16
 let start7 = clock_fall7 - 2n
 meas tran steer7 when v(s1)=v(s1b) td=$&start7 cross=1
-meas tran clock_fall8 when v(clk)=$&half fall=16
+meas tran clock_fall8 when v(clk)=$&half fall=18
 let start8 = clock_fall8 - 2n
 meas tran steer8 when v(s1)=v(s1b) td=$&start8 cross=1
-meas tran clock_fall9 when v(clk)=$&half fall=18
+meas tran clock_fall9 when v(clk)=$&half fall=20
 let start9 = clock_fall9 - 2n
 meas tran steer9 when v(s1)=v(s1b) td=$&start9 cross=1
-meas tran clock_fall10 when v(clk)=$&half fall=20
+meas tran clock_fall10 when v(clk)=$&half fall=22
 let start10 = clock_fall10 - 2n
 meas tran steer10 when v(s1)=v(s1b) td=$&start10 cross=1
 let delays = vector(10)
@@ -148,16 +150,16 @@ let spread_ps = 1e12*max(rise_max - rise_min, fall_max - fall_min)
 let asymmetry_ps = 1e12*abs(rise_sum/rise_count - fall_sum/fall_count)
 
 * comparator decision time at 10 uV, from the rising clock edge
-meas tran edge1 when v(clk)=$&half rise=2
-meas tran edge2 when v(clk)=$&half rise=4
+meas tran edge1 when v(clk)=$&half rise=4
+meas tran edge2 when v(clk)=$&half rise=6
 meas tran regen1 when v(xquantizer.xcore.decision)=$&half td=$&edge1 cross=1
 meas tran regen2 when v(xquantizer.xcore.decision_b)=$&half td=$&edge2 cross=1
 let t_regen_10uv_ps = 1e12*max(regen1 - edge1, regen2 - edge2)
 let regen_resolved = t_regen_10uv_ps lt 62500
 
 * hold race at 100 mV, the latches count as closed once gclk is high and gclk_b low
-meas tran edge9 when v(clk)=$&half rise=18
-meas tran edge10 when v(clk)=$&half rise=20
+meas tran edge9 when v(clk)=$&half rise=20
+meas tran edge10 when v(clk)=$&half rise=22
 meas tran shut9 when v(xquantizer.gclk)=$&high td=$&edge9 rise=1
 meas tran shut9b when v(xquantizer.gclk_b)=$&low td=$&edge9 fall=1
 meas tran shut10 when v(xquantizer.gclk)=$&high td=$&edge10 rise=1

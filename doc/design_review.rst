@@ -21,8 +21,8 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
        at -6 dBFS against 74 dB with the intended sign.
      - blocks sndr_model
      - Unity-gain inverting stage on y2 ahead of the T-network.
-     - ``stb3`` (resonator_stability), ``resonance`` (peak frequency row), sndr_model (model not built
-       yet).
+     - ``stb3`` (resonator_stability), ``resonance`` (peak frequency row), ``model`` (sndr_model, with g
+       from the resonance peak).
    * - 2
      - PMOS input pairs without headroom
      - A regular pfet_01v8 pair at ss and -20 C conducts 47 nA at Vsg = 0.9 V, while vdd - vcm is 0.92 V.
@@ -87,7 +87,8 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - A 20 MHz OTA and the res_high_po spread give 66 to 70 dB at fast.
      - costs margin
      - OTA bandwidth of at least 50 MHz, nominal c chosen for all three corners.
-     - ``stb1`` to ``stb3`` print ugf_mhz. The model that prints SNDR at each corner is not built yet.
+     - ``stb1`` to ``stb3`` print ugf_mhz, which the model bench takes as the closed-loop poles.
+       ``model`` prints SNDR at slow in CI, and ``make model CORNER=tt`` or ``fast`` at the others.
    * - 12
      - Main DAC dump at a rail
      - The switches' common node sits about 0.15 V apart between dumping to vss and steering into 0.7 V,
@@ -95,8 +96,8 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
        while the DC rows pass.
      - blocks sndr_model
      - Every DAC dumps into vcmb, a 0.7 V node buffered by its own OTA.
-     - ``dacq`` (dac_pattern row, isolated ones against a run of ones at every corner). The model's use of
-       this charge is not built yet.
+     - ``dacq`` (dac_pattern row, isolated ones against a run of ones at every corner), and ``model``,
+       which carries the per-pulse and per-one charge.
    * - 13
      - T-network shunt has no return node
      - Returned to the unbuffered vcm tap, the shunt moves vcm by -0.022 y2, which feeds back positively
@@ -128,7 +129,8 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
        75 more, while a two-core machine stops CI at 120 minutes.
      - breaks CI on a two-core machine
      - Whole-modulator runs end at their last figure, each bench bounds its run time, and ``.ci/run``
-       prints its CPU time. A looser time step was tried and rejected, since it lost DAC charge.
+       prints its CPU time. A 5 ns step lost DAC charge and was rejected, while 2 ns keeps the wake and
+       transfer words, and the edge bench searches its trip point at 100 ps.
      - ``.ci/run`` (its CPU time line).
    * - 17
      - DAC pulse of ones short at tt
@@ -138,8 +140,8 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - costs SNDR margin at tt
      - Charge per pulse of ones within 10 ps at every corner, measured with the pattern made through
        the comparator. The per-pulse and per-one figures go to the real-number model.
-     - ``dacq`` (dac_pulse and dac_pattern rows, pulse_error_ps and one_error_ps printed). The model's
-       use of the two figures is not built yet.
+     - ``dacq`` (dac_pulse and dac_pattern rows, pulse_error_ps and one_error_ps printed), and ``model``,
+       which carries both.
    * - 18
      - Calibration offset far above its budget
      - Five mismatch samples land on codes 5 to 10 against 7 at tt and k1 ends up 5.8% off, while the
@@ -187,14 +189,14 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - sndr_model rests on unchecked parameters
      - The model takes the code that the transistor calibration chose and coefficients measured at that
        code, and the agreement bench compares the swings of y1 and y2 too.
-     - The model and the agreement bench are not built yet (``signoff/pending``). The coefficient bench
-       already prints k2 and c at the calibrated code.
+     - ``agree`` (model_agreement, and agree_swing on the peak-to-peak swings of y1 and y2 over the first
+       word's 128 periods, at 300 nA, which no other bench converts).
    * - 23
      - Planted model fault cannot move the model
      - A patch to the schematic of the drawn leaf leaves its extracted netlist unchanged.
      - the fault is not caught
      - The model fault goes into a schematic block whose parameter the model bench measures.
-     - Not built yet, with the model (``signoff/pending``).
+     - tests/faults/int2_r2_double_length.patch, caught by sndr_model (64.6 dB at slow).
    * - 24
      - Third-order distortion in the transistor loop
      - A -6 dBFS sine over 4096 periods at tt showed the third harmonic near -71 dBc, which a
@@ -202,5 +204,5 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - costs SNDR
      - The DAC charge per pulse is held within 10 ps at every corner (finding 17), and the model is to
        carry the measured per-pulse and per-one charges.
-     - ``dacq`` (dac_pulse). The long transistor sine run after the DAC repair has not been run, and the
-       model is not built yet.
+     - ``dacq`` (dac_pulse), ``model`` with the measured charges, and the long transistor sine run
+       (``make sine``, doc/sine.md).

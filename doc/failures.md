@@ -166,11 +166,16 @@ charge that the main switches' channels and gates exchange with main_common and 
 conduct, which depends on the edge rates, and no drawn fix is found. dac_pulse misses at tt and slow.
 
 **DAC edge spread at the slow crossings.** At slow and -20 C with the passives low the edge bench
-gives 29.5 ps of spread on the schematic core, and 14.9 ps at slow and 85 C, with every case
-resolved. The four later rising cases agree within 0.1 ps, and only the first case, at the run's
-first falling edge, steers early. The 10 uV decision takes 8.2 ns there, far from the falling edge, so
-regeneration does not reach the edge. The start-up of the bench's DAC and drivers is suspected and
-not confirmed.
+gave 29.5 ps of spread on the schematic core, and 14.9 ps at slow and 85 C, with every case
+resolved. The four later rising cases agreed within 0.1 ps, and only the first case, at the run's
+first falling edge, steered early. The model bench's delay table showed the same at slow with the
+extracted core, where the -10 uV case steered 31 ps before every other case of its sign and cost the
+model 2 to 3 dB (72.18 dB against 74.10 dB without that line). Starting the cases 1 us later kept the
+31 ps, so it is not the DAC's settling. The first case is the only one whose bit follows the
+operating point's static level instead of a decision one period earlier, so the drivers' history
+and not the input set its edge. Both edge decks now hold the cases back by two periods, in which the
+decision turns over twice. The model bench's table then gives -10 uV within 0.4 ps of the other
+cases and 74.10 dB at slow (`signoff sim signoff/furca.toml model --corner slow`).
 
 ## DAC
 

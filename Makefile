@@ -93,8 +93,8 @@ wake_plot: logic layout $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0 --out build/signoff/wake_plot
 	$(PYTHON) scripts/plots.py wake build/signoff/wake_plot/spec/wake/tt doc/wake.png
 
-MODEL_SPECTRUM ?= build/model/sine_slow.txt
-MODEL_TRANSFER ?= build/model/transfer_slow.txt
+MODEL_SPECTRUM ?= build/signoff/model_slow/spec/model/slow/model_bits.txt
+MODEL_TRANSFER ?= build/model_transfer.csv
 model_plots: $(PYTHON)
 	$(PYTHON) scripts/plots.py spectrum $(MODEL_SPECTRUM) doc/model_spectrum.png
 	$(PYTHON) scripts/plots.py transfer $(MODEL_TRANSFER) doc/model_transfer.png

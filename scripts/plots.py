@@ -72,10 +72,35 @@ def spectrum(sequence):
 
 
 def transfer_error(record):
-    """Input in nA and the first word's error from it in % of full scale."""
-    values = numbers(record, ["input_na", "word"])
-    error = (values["word"] / WORD_FULL_SCALE * FULL_SCALE_NA - values["input_na"]) / FULL_SCALE_NA * 100
-    return values["input_na"], error
+    """Input in nA and the first word's error from it in % of full scale, for each corner of the
+    model transfer record (corner,input_ua,word,... with a header line)."""
+    path = pathlib.Path(record)
+    if not path.is_file():
+        raise RecordError(f"cannot read {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise RecordError(f"{path} holds no rows")
+    header = lines[0].split(",")
+    for name in ("corner", "input_ua", "word"):
+        if name not in header:
+            raise RecordError(f"{path} has no column {name}")
+    corners = {}
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise RecordError(f"{path} has a row of {len(fields)} fields against {len(header)}: {line}")
+        row = dict(zip(header, fields))
+        try:
+            current = float(row["input_ua"]) * 1000
+            word = float(row["word"])
+        except ValueError:
+            raise RecordError(f"{path} has a row that is not numbers: {line}") from None
+        if not (numpy.isfinite(current) and numpy.isfinite(word)):
+            raise RecordError(f"{path} holds a value that is not finite")
+        error = (word / WORD_FULL_SCALE * FULL_SCALE_NA - current) / FULL_SCALE_NA * 100
+        corners.setdefault(row["corner"], []).append((current, error))
+    return {corner: (numpy.array([point[0] for point in points]), numpy.array([point[1] for point in points]))
+            for corner, points in corners.items()}
 
 
 def wake_events(wake):
@@ -156,9 +181,11 @@ def plot_transfer(record, output):
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    current, error = transfer_error(record)
+    curves = transfer_error(record)
     figure, axis = pyplot.subplots(figsize=(7, 3.5))
-    axis.plot(current, error, marker=".", linewidth=0.8)
+    for corner, (current, error) in curves.items():
+        axis.plot(current, error, marker=".", linewidth=0.8, label=corner)
+    axis.legend(fontsize=8)
     axis.axhline(0, color="gray", linewidth=0.5)
     axis.set_xlabel("input current (nA)")
     axis.set_ylabel("error (% of full scale)")

@@ -29,11 +29,22 @@ def test_wake_plot_is_written(tmp_path):
 
 
 def test_transfer_error_known_answers():
-    current, error = plots.transfer_error(CASES / "transfer.txt")
+    curves = plots.transfer_error(CASES / "transfer.csv")
+    assert sorted(curves) == ["slow", "tt"]
+    current, error = curves["tt"]
     assert list(current) == [125, 500, 875]
     assert error[0] == pytest.approx(0)
     assert error[1] == pytest.approx(0.244140625)
     assert error[2] == pytest.approx(-0.09765625)
+    current, error = curves["slow"]
+    assert list(current) == [500]
+    assert error[0] == pytest.approx(-0.48828125)
+
+
+def test_transfer_plot_is_written(tmp_path):
+    output = tmp_path / "transfer.png"
+    assert plots.main(["transfer", str(CASES / "transfer.csv"), str(output)]) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 def test_sine_at_half_scale_reads_minus_6_dbfs():
@@ -69,7 +80,7 @@ def test_garbled_wake_record_fails(tmp_path, old, new):
 def test_missing_records_fail(tmp_path):
     assert plots.main(["wake", str(tmp_path), str(tmp_path / "wake.png")]) == 1
     assert plots.main(["spectrum", str(tmp_path / "bits.txt"), str(tmp_path / "spectrum.png")]) == 1
-    assert plots.main(["transfer", str(tmp_path / "transfer.txt"), str(tmp_path / "transfer.png")]) == 1
+    assert plots.main(["transfer", str(tmp_path / "transfer.csv"), str(tmp_path / "transfer.png")]) == 1
 
 
 def test_garbled_bit_record_fails(tmp_path):
@@ -86,7 +97,13 @@ def test_short_bit_record_fails(tmp_path):
         plots.bits(tmp_path / "bits.txt")
 
 
-def test_garbled_transfer_record_fails(tmp_path):
-    (tmp_path / "transfer.txt").write_text("input_na word\n125 512\n500\n")
+@pytest.mark.parametrize("text", [
+    "corner,input_ua,word\ntt,0.125,512\ntt,0.5\n",
+    "corner,input_ua,word\ntt,0.125,x\n",
+    "corner,input_na,word\ntt,125,512\n",
+    "corner,input_ua,word\n",
+])
+def test_garbled_transfer_record_fails(tmp_path, text):
+    (tmp_path / "transfer.csv").write_text(text)
     with pytest.raises(plots.RecordError):
-        plots.transfer_error(tmp_path / "transfer.txt")
+        plots.transfer_error(tmp_path / "transfer.csv")

@@ -1,17 +1,13 @@
+source [file join [file dirname [info script]] tables.tcl]
+
 namespace eval calibration {
     variable k1_nominal_mv 50.0
 }
 
 # figures printed as "name = number" in one sample's log of the coefficient bench
 proc calibration::figures {path} {
-    if {![file exists $path]} {
-        error "no log at $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set figures [dict create]
-    foreach line [split $text "\n"] {
+    foreach line [split [tables::read_file $path] "\n"] {
         if {[regexp {^\s*(trim_code|k1_mv|k1_error_pct|k2_error_pct)\s*=\s*(\S+)\s*$} $line -> name value]} {
             if {![string is double -strict $value]} {
                 error "$path: $name is not a number: $value"

@@ -1,124 +1,12 @@
 # Writes doc/crossings.md from the spec folder of the crossings run.
 
+source [file join [file dirname [info script]] tables.tcl]
+
 namespace eval crossings {}
 
-proc crossings::read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# one line of comma-separated fields, where a quoted field may hold commas and doubled quotes
-proc crossings::split_csv {line} {
-    set fields {}
-    set field ""
-    set quoted 0
-    set length [string length $line]
-    for {set i 0} {$i < $length} {incr i} {
-        set char [string index $line $i]
-        if {$quoted} {
-            if {$char eq "\""} {
-                if {[string index $line [expr {$i + 1}]] eq "\""} {
-                    append field "\""
-                    incr i
-                } else {
-                    set quoted 0
-                }
-            } else {
-                append field $char
-            }
-        } elseif {$char eq "\""} {
-            set quoted 1
-        } elseif {$char eq ","} {
-            lappend fields $field
-            set field ""
-        } else {
-            append field $char
-        }
-    }
-    if {$quoted} {
-        error "unclosed quote in: $line"
-    }
-    lappend fields $field
-    return $fields
-}
-
-# rows of values.csv as a list of {row where value unit netlist}
-proc crossings::values {text} {
-    set lines {}
-    foreach line [split [string map {"\r" ""} $text] "\n"] {
-        if {[string trim $line] ne ""} {
-            lappend lines $line
-        }
-    }
-    if {[llength $lines] == 0} {
-        error "values.csv is empty"
-    }
-    set header [crossings::split_csv [lindex $lines 0]]
-    if {$header ne {row where value unit netlist}} {
-        error "values.csv has the header '[lindex $lines 0]'"
-    }
-    if {[llength $lines] == 1} {
-        error "values.csv holds no figure"
-    }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [crossings::split_csv $line]
-        if {[llength $fields] != 5} {
-            error "values.csv line has [llength $fields] fields: $line"
-        }
-        set value [lindex $fields 2]
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-            error "values.csv line has no number: $line"
-        }
-        lappend rows $fields
-    }
-    return $rows
-}
-
-# body rows of table.md as lists of cells, without the header and its rule
-proc crossings::summary {text} {
-    set rows {}
-    set header {}
-    foreach line [split [string map {"\r" ""} $text] "\n"] {
-        set line [string trim $line]
-        if {![string match "|*|" $line]} {
-            continue
-        }
-        set cells {}
-        foreach cell [split [string range $line 1 end-1] "|"] {
-            lappend cells [string trim $cell]
-        }
-        if {$header eq {}} {
-            set header $cells
-        } elseif {![regexp {^[-:| ]+$} $line]} {
-            if {[llength $cells] != [llength $header]} {
-                error "table.md row has [llength $cells] cells against [llength $header]: $line"
-            }
-            lappend rows $cells
-        }
-    }
-    if {$header eq {}} {
-        error "table.md holds no table"
-    }
-    foreach name {Row Limit Worst Unit Where Status} {
-        if {$name ni $header} {
-            error "table.md has no column $name"
-        }
-    }
-    if {[llength $rows] == 0} {
-        error "table.md holds no row"
-    }
-    return [list $header $rows]
-}
-
 proc crossings::markdown {values_text table_text} {
-    set values [crossings::values $values_text]
-    lassign [crossings::summary $table_text] header rows
+    set values [tables::values $values_text]
+    set rows [tables::table $table_text]
 
     # corners in the order of their first figure, where a place such as "slow temp=85" is the
     # corner slow with its row's own conditions
@@ -166,10 +54,10 @@ proc crossings::markdown {values_text table_text} {
     set columns {Row Limit Worst Unit Where Status}
     lappend out "| [join $columns { | }] |"
     lappend out "|[string repeat {---|} [llength $columns]]"
-    foreach cells $rows {
+    foreach row $rows {
         set line {}
         foreach name $columns {
-            lappend line [lindex $cells [lsearch -exact $header $name]]
+            lappend line [dict get $row $name]
         }
         lappend out "| [join $line { | }] |"
     }
@@ -193,8 +81,8 @@ proc crossings::markdown {values_text table_text} {
 }
 
 proc crossings::write {folder output} {
-    set text [crossings::markdown [crossings::read_file [file join $folder values.csv]] \
-        [crossings::read_file [file join $folder table.md]]]
+    set text [crossings::markdown [tables::read_file [file join $folder values.csv]] \
+        [tables::read_file [file join $folder table.md]]]
     set handle [open $output w]
     puts $handle $text
     close $handle

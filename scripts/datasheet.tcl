@@ -1,21 +1,12 @@
+source [file join [file dirname [info script]] tables.tcl]
+
 namespace eval datasheet {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable plots {
         wake.png "The wake sequence of the wake bench at tt on transistors with the extracted core, at 500 nA: y1 against vcal during the search, the trim code, valid and the first word."
         model_spectrum.png "The model's output spectrum at -6 dBFS with the slow corner's parameters."
         model_transfer.png "The model's transfer error across the input range, first word against the input, in % of full scale."
         furca_core_layout.png "The comparator core's layout, drawn in Magic."
     }
-}
-
-proc datasheet::read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # one TOML value of the forms that the configurations use
@@ -36,7 +27,7 @@ proc datasheet::toml_tables {path kind} {
     set current {}
     set section {}
     set includes {}
-    foreach line [split [datasheet::read_file $path] "\n"] {
+    foreach line [split [tables::read_file $path] "\n"] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
@@ -71,110 +62,6 @@ proc datasheet::toml_tables {path kind} {
     return $tables
 }
 
-# one line of comma-separated fields, where a quoted field may hold commas and doubled quotes
-proc datasheet::split_csv {line} {
-    set fields {}
-    set field ""
-    set quoted 0
-    set length [string length $line]
-    for {set i 0} {$i < $length} {incr i} {
-        set char [string index $line $i]
-        if {$quoted} {
-            if {$char eq "\""} {
-                if {[string index $line [expr {$i + 1}]] eq "\""} {
-                    append field "\""
-                    incr i
-                } else {
-                    set quoted 0
-                }
-            } else {
-                append field $char
-            }
-        } elseif {$char eq "\""} {
-            set quoted 1
-        } elseif {$char eq ","} {
-            lappend fields $field
-            set field ""
-        } else {
-            append field $char
-        }
-    }
-    if {$quoted} {
-        error "unclosed quote in: $line"
-    }
-    lappend fields $field
-    return $fields
-}
-
-# rows of values.csv as a list of {row where value unit netlist}
-proc datasheet::values {text} {
-    variable number
-    set lines {}
-    foreach line [split [string map {"\r" ""} $text] "\n"] {
-        if {[string trim $line] ne ""} {
-            lappend lines $line
-        }
-    }
-    if {[llength $lines] == 0} {
-        error "values.csv is empty"
-    }
-    if {[datasheet::split_csv [lindex $lines 0]] ne {row where value unit netlist}} {
-        error "values.csv has the header '[lindex $lines 0]'"
-    }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [datasheet::split_csv $line]
-        if {[llength $fields] != 5} {
-            error "values.csv line has [llength $fields] fields: $line"
-        }
-        if {![regexp $number [lindex $fields 2]]} {
-            error "values.csv line has no number: $line"
-        }
-        lappend rows $fields
-    }
-    return $rows
-}
-
-# rows of table.md as dicts keyed by its column names
-proc datasheet::table {text} {
-    set header {}
-    set rows {}
-    foreach line [split [string map {"\r" ""} $text] "\n"] {
-        set line [string trim $line]
-        if {![string match "|*|" $line]} {
-            continue
-        }
-        set cells {}
-        foreach cell [split [string range $line 1 end-1] "|"] {
-            lappend cells [string trim $cell]
-        }
-        if {$header eq {}} {
-            set header $cells
-        } elseif {![regexp {^[-:| ]+$} $line]} {
-            if {[llength $cells] != [llength $header]} {
-                error "table.md row has [llength $cells] cells against [llength $header]: $line"
-            }
-            set row {}
-            foreach name $header cell $cells {
-                dict set row $name $cell
-            }
-            lappend rows $row
-        }
-    }
-    if {$header eq {}} {
-        error "table.md holds no table"
-    }
-    foreach name {Row Limit Worst Unit Where Status} {
-        if {$name ni $header} {
-            error "table.md has no column $name"
-        }
-    }
-    if {[llength $rows] == 0} {
-        error "table.md holds no row"
-    }
-    return $rows
-}
-
 # what a figure was measured on: the model, the schematic, the extracted layout, the routed layout or the RTL
 proc datasheet::source {figure netlist folder} {
     set bench [lindex [split $figure .] 0]
@@ -192,7 +79,7 @@ proc datasheet::source {figure netlist folder} {
         }
         set kind "schematic"
         foreach deck $decks {
-            if {[string first "extracted by Magic" [datasheet::read_file $deck]] >= 0} {
+            if {[string first "extracted by Magic" [tables::read_file $deck]] >= 0} {
                 set kind "extracted layout"
             }
         }
@@ -213,13 +100,13 @@ proc datasheet::rows {folder config} {
         }
         set named($about) $spec
     }
-    foreach entry [datasheet::values [datasheet::read_file [file join $folder values.csv]]] {
+    foreach entry [tables::values [tables::read_file [file join $folder values.csv]]] {
         lassign $entry row where value unit netlist
         lappend measured($row) $where $value
         set netlists($row) $netlist
     }
     set out {}
-    foreach row [datasheet::table [datasheet::read_file [file join $folder table.md]]] {
+    foreach row [tables::table [tables::read_file [file join $folder table.md]]] {
         set about [dict get $row Row]
         if {![info exists named($about)]} {
             error "table.md row '$about' is not in $config"
@@ -276,7 +163,7 @@ proc datasheet::diagram {text} {
 
 proc datasheet::verdict {folder} {
     set report [file join [file dirname $folder] report.json]
-    if {[file readable $report] && [regexp {"verdict":\s*"([A-Z]+)"} [datasheet::read_file $report] -> verdict]} {
+    if {[file readable $report] && [regexp {"verdict":\s*"([A-Z]+)"} [tables::read_file $report] -> verdict]} {
         return $verdict
     }
     return ""
@@ -396,7 +283,7 @@ proc datasheet::markdown {readme pairs run} {
 }
 
 proc datasheet::write {readme pairs run output} {
-    set text [datasheet::markdown [datasheet::read_file $readme] $pairs $run]
+    set text [datasheet::markdown [tables::read_file $readme] $pairs $run]
     set handle [open $output w]
     puts $handle $text
     close $handle

@@ -1,21 +1,12 @@
-namespace eval flow {
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    variable timed_corners {slow fast}
-}
+source [file join [file dirname [info script]] tables.tcl]
 
-proc flow::read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+namespace eval flow {
+    variable timed_corners {slow fast}
 }
 
 # worst slack of one kind (max for setup, min for hold) from a corner's timing report
 proc flow::worst_slack {text kind} {
-    variable number
+    set number $tables::number
     set found {}
     foreach line [split $text "\n"] {
         if {[string match "worst slack $kind*" $line]} {
@@ -56,7 +47,6 @@ proc flow::worst {slacks} {
 
 # entries of the router's DRC report, which must agree with the last count in its log
 proc flow::drc_count {report log} {
-    variable number
     set entries 0
     foreach line [split $report "\n"] {
         if {[string trim $line] eq ""} {
@@ -90,7 +80,7 @@ proc flow::antenna_nets {log} {
 
 # leakage of the Total row of one corner's report_power, in nW
 proc flow::leakage_nw {text corner} {
-    variable number
+    set number $tables::number
     set start [string first "report_power" $text]
     if {$start < 0} {
         error "the final report has no power section"
@@ -119,17 +109,17 @@ proc flow::figures {reports logs} {
     set setup {}
     set hold {}
     foreach corner $timed_corners {
-        set text [flow::read_file [file join $reports timing_$corner.rpt]]
+        set text [tables::read_file [file join $reports timing_$corner.rpt]]
         if {[flow::report_corner $text] ne $corner} {
             error "timing_$corner.rpt holds corner [flow::report_corner $text]"
         }
         dict set setup $corner [flow::worst_slack $text max]
         dict set hold $corner [flow::worst_slack $text min]
     }
-    set route_log [flow::read_file [file join $logs 5_2_route.log]]
-    set drc [flow::drc_count [flow::read_file [file join $reports 5_route_drc.rpt]] $route_log]
+    set route_log [tables::read_file [file join $logs 5_2_route.log]]
+    set drc [flow::drc_count [tables::read_file [file join $reports 5_route_drc.rpt]] $route_log]
     set antenna [flow::antenna_nets $route_log]
-    set leakage [flow::leakage_nw [flow::read_file [file join $reports 6_finish.rpt]] hot]
+    set leakage [flow::leakage_nw [tables::read_file [file join $reports 6_finish.rpt]] hot]
 
     set out [list setup_slack_ns [flow::worst $setup] hold_slack_ns [flow::worst $hold]]
     foreach corner $timed_corners {

@@ -1,8 +1,6 @@
 import pathlib
 import shutil
 
-from conftest import tcl_fails
-
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "datasheet"
 
 
@@ -105,18 +103,3 @@ def test_missing_tables_fail(run_tcl, tmp_path):
         assert text is None
         assert "cannot read" in err
 
-
-def test_garbled_values_fail(run_tcl):
-    assert tcl_fails(run_tcl, 'datasheet::values "row,where,value,unit,netlist\\ngain_500n,tt,n/a,%,schematic"',
-                     "datasheet.tcl")
-    assert tcl_fails(run_tcl, 'datasheet::values "row,where,value,unit\\ngain_500n,tt,0.1,%"', "datasheet.tcl")
-    assert tcl_fails(run_tcl, 'datasheet::values "row,where,value,unit,netlist\\ngain_500n,tt,0.1,%"',
-                     "datasheet.tcl")
-
-
-def test_garbled_table_fails(run_tcl):
-    assert tcl_fails(run_tcl, 'datasheet::table "| Row | Limit | Worst |\\n|---|---|---|\\n| a | b | c |"',
-                     "datasheet.tcl")
-    assert tcl_fails(run_tcl, 'datasheet::table "| Row | Limit | Worst | Unit | Where | Status |\\n|---|\\n| a | b |"',
-                     "datasheet.tcl")
-    assert tcl_fails(run_tcl, 'datasheet::table "no table here"', "datasheet.tcl")

@@ -12,13 +12,13 @@ vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 62.3n 125n)
 ven en_source 0 {vdd}
 vcal cal_source 0 {vdd}
 vrst2 rst2_source 0 {vdd}
-vrst1 rst1_source 0 pwl(0 {vdd} 1.003u {vdd} 1.004u 0 2.503u 0 2.504u {vdd} 3.503u {vdd} 3.504u 0)
-vforce force_source 0 pwl(0 0 1.003u 0 1.004u {vdd} 2.003u {vdd} 2.004u 0
-+ 3.503u 0 3.504u {vdd} 4.503u {vdd} 4.504u 0)
-vt0 t0_source 0 pwl(0 {trimmed_0*vdd} 2.503u {trimmed_0*vdd} 2.504u {nominal_0*vdd})
-vt1 t1_source 0 pwl(0 {trimmed_1*vdd} 2.503u {trimmed_1*vdd} 2.504u {nominal_1*vdd})
-vt2 t2_source 0 pwl(0 {trimmed_2*vdd} 2.503u {trimmed_2*vdd} 2.504u {nominal_2*vdd})
-vt3 t3_source 0 pwl(0 {trimmed_3*vdd} 2.503u {trimmed_3*vdd} 2.504u {nominal_3*vdd})
+vrst1 rst1_source 0 pwl(0 {vdd} 0.253u {vdd} 0.254u 0 1.753u 0 1.754u {vdd} 2.753u {vdd} 2.754u 0)
+vforce force_source 0 pwl(0 0 0.253u 0 0.254u {vdd} 1.253u {vdd} 1.254u 0
++ 2.753u 0 2.754u {vdd} 3.753u {vdd} 3.754u 0)
+vt0 t0_source 0 pwl(0 {trimmed_0*vdd} 1.753u {trimmed_0*vdd} 1.754u {nominal_0*vdd})
+vt1 t1_source 0 pwl(0 {trimmed_1*vdd} 1.753u {trimmed_1*vdd} 1.754u {nominal_1*vdd})
+vt2 t2_source 0 pwl(0 {trimmed_2*vdd} 1.753u {trimmed_2*vdd} 1.754u {nominal_2*vdd})
+vt3 t3_source 0 pwl(0 {trimmed_3*vdd} 1.753u {trimmed_3*vdd} 1.754u {nominal_3*vdd})
 ren en_source en 50
 rcal cal_source cal 50
 rrst2 rst2_source rst2 50
@@ -31,10 +31,10 @@ rt3 t3_source t3 50
 
 .control
 save v(xfurca.y1)
-tran 1n 5u 0 1n
+tran 1n 4.25u 0 1n
 * y1 after the reset is released and before the DAC turns on, and after it turns off
-meas tran y1_trimmed_start find v(xfurca.y1) at=1.04u
-meas tran y1_trimmed_end find v(xfurca.y1) at=2.1875u
-meas tran y1_nominal_start find v(xfurca.y1) at=3.54u
-meas tran y1_nominal_end find v(xfurca.y1) at=4.6875u
+meas tran y1_trimmed_start find v(xfurca.y1) at=0.29u
+meas tran y1_trimmed_end find v(xfurca.y1) at=1.4375u
+meas tran y1_nominal_start find v(xfurca.y1) at=2.79u
+meas tran y1_nominal_end find v(xfurca.y1) at=3.9375u
 .endc

@@ -6,8 +6,6 @@ save v(vdd) v(clk) v(s1) v(s1b) v(xquantizer.xcore.decision) v(xquantizer.xcore.
 
 * trip point after a 100 mV decision of each sign, by bisection over +-2.048 mV to 1 uV in the first
 * four periods, where a decision of 1 means the input lies below the trip point
-* The search steps at most 100 ps, which takes a third less time than the cases' 50 ps and moves the
-* trip points found by about 2 uV on the extracted core.
 let high_below = -2.048e-3
 let high_above = 2.048e-3
 let low_below = -2.048e-3
@@ -19,7 +17,7 @@ while step < 12
   alterparam first = $&first_value
   alterparam second = $&second_value
   reset
-  tran 100p 540n
+  tran 50p 540n
   meas tran search_supply find v(vdd) at=10n
   meas tran setup_high find v(xquantizer.xcore.decision) at=200n
   meas tran after_high find v(xquantizer.xcore.decision) at=325n

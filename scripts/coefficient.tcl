@@ -59,10 +59,10 @@ proc coefficient::simulate {context name deck {params {}}} {
     }
 }
 
-# the trim code that the calibration on the whole modulator chooses
+# the trim code that the calibration on the whole modulator chooses, and k1 in mV from its first ramp at code 8
 proc coefficient::calibrate {context} {
     set values [coefficient::simulate $context calibrate benches/coefficient_calibrate.sp]
-    return [expr {round([ngspice::figure $values trim_code])}]
+    return [list [expr {round([ngspice::figure $values trim_code])}] [ngspice::figure $values k1_code8_mv]]
 }
 
 # k1 in mV at code and at the nominal code 7, from integrator 1's ramps
@@ -90,7 +90,7 @@ proc coefficient::main {} {
     variable k2_nominal
     set context [coefficient::context]
 
-    set code [coefficient::calibrate $context]
+    lassign [coefficient::calibrate $context] code
     lassign [coefficient::ramps $context $code] k1 k1_nominal_code
     set k2 [coefficient::k2_at $context $code]
     set c [coefficient::c_at $context $code]

@@ -130,8 +130,8 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - breaks CI on a two-core machine
      - Whole-modulator runs end at their last figure, each bench bounds its run time, and ``.ci/run``
        prints its CPU time. A 5 ns step lost DAC charge and was rejected, while 2 ns keeps the wake and
-       transfer words and the calibration's code. The model bench takes k1 from the calibration's first
-       ramp.
+       transfer words and the calibration's code. The agreement bench takes k1 from its run's first
+       calibration ramp instead of separate ramps.
      - ``.ci/run`` (its CPU time line).
    * - 17
      - DAC pulse of ones short at tt

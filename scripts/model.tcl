@@ -183,12 +183,12 @@ proc model::main {} {
     set folder [dict get $context folder]
     set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unnamed"}]
 
-    lassign [coefficient::calibrate $context] code k1_code8
-    lassign [model::blocks $context $code [list $k1_code8 8]] parameters table dropped
+    lassign [coefficient::calibrate $context] code
+    lassign [model::blocks $context $code] parameters table dropped
     set parameter_file [file join $folder furca_model.parameters]
     set handle [open $parameter_file w]
     puts -nonewline $handle [model::parameter_text $parameters $table \
-        "block runs at the $corner corner, measured at the transistor trim code $code, k1 from the first calibration ramp"]
+        "block runs at the $corner corner, measured at the transistor trim code $code"]
     close $handle
 
     set record [file join $folder model_bits.txt]

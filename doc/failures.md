@@ -128,6 +128,12 @@ one gives 2 uV at tt and 5 uV at fast in the trip search alone, and 24 uV at slo
 where the DAC switches load the drivers. The node that carries the memory at slow is not found, so
 the slow corner misses comparator_hysteresis, edge_resolved and, through them, the DAC edge rows.
 
+**A coarser trip search moved the trip point.** The edge bench's trip search at a maximum step of
+100 ps instead of 50 ps took a third less time, but at fast it found the trip point at 598.5 uV
+against 623.5 and 633.5 uV at 50 ps, and a 10 uV case about it did not resolve. The search keeps
+50 ps. The same deck at 50 ps gives 10 uV of hysteresis at fast, and a run at slow with reltol 1e-5
+gives 21 uV against 25 uV at the default tolerance, so the slow figure belongs to the circuit.
+
 **DAC edge asymmetry of up to 12 ps on the extracted core.** With the mirrored halves the edge's
 rising and falling delays differed by 9.7 to 12 ps at tt, against 0.08 ps on the schematic, while the
 capacitances of bit_on and bit_off and of each switch-drive pair agree within 0.25 fF. Wiring the

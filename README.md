@@ -59,7 +59,7 @@ kit's models at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors
 and fast (ff, 1.98 V, 85 C, low), and at five fixed-seed mismatch samples at tt where the row asks for
 them. The comparator core is the extracted netlist of its layout (wiring capacitance) in every bench
 that uses it, and every other block is its schematic, so a row is marked extracted where its bench
-holds the core and schematic where it does not. The real-number model is not built yet. Each row gives
+holds the core and schematic where it does not. Each row gives
 the worst figure, where it occurred, the limit and the margin to it.
 
 | Row | Bench | Netlist | Worst | Where | Limit | Margin |
@@ -121,6 +121,42 @@ a mean of +0.40% and a sample standard deviation of 1.63%, and the largest is 3.
 the comparator clock took its last delay stage (see doc/failures.md), which moves the StrongARM's start
 by a fraction of a nanosecond. The calibration trip bench (caltrip) measures the comparator's own
 offset in the calibration configuration, y1 against the divider's vcal tap.
+
+## Real-number model and agreement
+
+The real-number model (model/, doc/model.md) steps the loop's equations in Icarus with the product's
+own logic and decimator. Its parameters come from block runs that its bench makes at the same corner
+on the transistors, with the comparator core extracted: the calibration's trim code, k1, T/(R2 C2),
+b and c at that code, g from the resonance peak, the OTA crossovers, the comparator's DAC edge delay
+against its input and the main DAC's charge per pulse and per one. The SNDR is measured by a Hann
+windowed spectrum over the 62.5 kHz band of 16384 periods at -6 dBFS (scripts/sndr.tcl), thermal noise
+excluded. The agreement bench (agree) converts 300 nA on the transistors and on the model with that
+corner's parameters, and compares the first word after valid and the swings of y1 and y2 over its 128
+periods. It takes k1 from the first calibration ramp of its own transistor run, at code 8, and scales
+it to the trim code by the bank's nominal 2.4% a step, which is 1.6% off at slow.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| model SNDR at -6 dBFS (model) | 74.48 dB | 74.10 dB | | 72 dB at slow (76 dB stretch) |
+| model against transistors, first word at 300 nA | 0.098% | 0.122% | 0.024% | 1.5% |
+| model against transistors, swing of y1 and y2 | 8.8% | 6.5% | 3.5% | 10% (own row) |
+| trim code, transistors and model | 7 and 7 | 2 and 2 | | |
+
+The SNDR at slow comes from `signoff sim signoff/furca.toml model --corner slow` and at tt from the
+same at tt, and the agreement from `signoff sim signoff/furca.toml agree` at each corner, on this tree
+before its last CI run. The planted circuit fault tests/faults/int2_r2_double_length.patch draws R2 at
+twice its length and gives 64.6 dB at slow. `make model` runs the model bench at one corner
+(CORNER, slow by default) and prints its SNDR, trim codes and first words. `make model-transfer`
+sweeps the model's input from 0 to 1 uA at every corner into doc/model_transfer.md.
+
+## Logic bench
+
+The self-checking logic bench (verification/furca_logic_bench.sv, doc/logic.md) drives the model's top
+through every wake, each calibration step, plants whose ideal code is 0, 7, 8, 15 and four between
+codes, an overload, and enable falling in a step and with the clock stopped, and checks every word
+against the bit stream. The reset test drops enable from power-up and from every state and counts
+unknown outputs. `tclsh scripts/logic.tcl` gave 0 failures of 50870 checks and 0 unknown outputs of
+372905 samples, and the planted fault tests/faults/sar_inverted_decision.patch gives 732 failures.
 
 ## Logic flow
 

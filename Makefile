@@ -8,7 +8,7 @@ RTL := rtl/furca_ctrl.sv rtl/furca_sinc2.sv rtl/furca_logic.sv rtl/furca_cosim.s
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/furca_core.gds
 
-.PHONY: all logic logic-bench layout core png sim wake model model-transfer calibration crossings test signoff flow datasheet wake_plot model_plots clean
+.PHONY: all logic logic-bench layout core png sim wake model model-transfer calibration sine crossings test signoff flow datasheet wake_plot model_plots clean
 
 all: logic
 
@@ -64,6 +64,15 @@ calibration: logic layout
 	$(SIGNOFF) sim $(CONFIG) coefficient --corner tt --samples $(CALIBRATION_SAMPLES) --out build/signoff/calibration
 	tclsh scripts/calibration_record.tcl build/signoff/calibration/spec/coefficient $(CALIBRATION_SAMPLES) \
 		"the run \`signoff sim signoff/furca.toml coefficient --corner tt --samples $(CALIBRATION_SAMPLES)\`" doc/calibration.md
+
+# the transistor sine at -6 dBFS over 4096 periods at tt, recorded in doc/sine.md; about two hours, too long for CI
+SINE_CONFIG := sine/furca_sine.toml
+SINE_RUN := build/signoff/sine
+MODEL_SNDR_TT := 74.48
+sine: logic layout
+	$(SIGNOFF) sim $(SINE_CONFIG) sine --corner tt --samples 0 --out $(SINE_RUN)
+	tclsh scripts/sine.tcl $(SINE_RUN)/spec/sine/tt doc/sine.md \
+		"signoff sim $(SINE_CONFIG) sine --corner tt --samples 0 --out $(SINE_RUN)" $(MODEL_SNDR_TT)
 
 $(PYTHON):
 	$(SYSTEM_PYTHON) -m venv build/venv

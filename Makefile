@@ -65,7 +65,7 @@ calibration: logic layout
 	tclsh scripts/calibration_record.tcl build/signoff/calibration/spec/coefficient $(CALIBRATION_SAMPLES) \
 		"the run \`signoff sim signoff/furca.toml coefficient --corner tt --samples $(CALIBRATION_SAMPLES)\`" doc/calibration.md
 
-# the transistor sine at -6 dBFS over 4096 periods at tt, recorded in doc/sine.md; about two hours, too long for CI
+# the transistor sine at -6 dBFS over 4096 periods at tt, recorded in doc/sine.md; two and a half hours of one core, too long for CI
 SINE_CONFIG := sine/furca_sine.toml
 SINE_RUN := build/signoff/sine
 MODEL_SNDR_TT := 74.48

@@ -201,9 +201,17 @@ model's spectrum and transfer error from `make model_plots`.
 
 The block benches also run at the crossings of the supply, temperature and passive ranges with the
 schematic core (`make crossings`, outside CI), and doc/crossings.md holds the figures of the last such
-run, made on this tree. Every row holds there but the DAC edge movement, which is 29.5 ps at slow and
--20 C with the passives low and 14.9 ps at slow and 85 C. In both, the first case of the bench steers
-earlier than the other rising cases, which agree within 0.1 ps, and `signoff/pending` lists the row.
+run. Every row held there but the DAC edge movement, which was 29.5 ps at slow and -20 C with the
+passives low and 14.9 ps at slow and 85 C. In both, only the first case steered early, because its bit
+followed the operating point's static level. The edge deck now turns the decision over twice before
+its cases, and the crossings have not been run again since, so `signoff/pending` still lists the row.
+
+## Sine run
+
+`make sine` simulates the whole modulator on transistors at tt with a -6 dBFS sine over 4096 periods
+after valid (about two and a half CPU hours, outside CI), and doc/sine.md records it. That run gave
+75.66 dB of SNDR and a third harmonic of -87.3 dBc at trim code 7, against 74.48 dB from the model at
+tt.
 
 ## Comparator core layout
 

@@ -53,8 +53,10 @@ The analog top is `furca_modulator` (spice/) and the logic top is `furca_logic` 
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of this tree, which ran `signoff run
-signoff/furca.toml` and `signoff run signoff/furca_core.toml`. The benches simulate in ngspice with the
+Every figure below comes from the clean-clone `.ci/run` at commit 16a769a, which ran `signoff run
+signoff/furca.toml` and `signoff run signoff/furca_core.toml`, unless a row says otherwise. The later
+clean-clone run at 4fb4396 failed because the transfer and agree benches at tt ran past 20 minutes on
+a machine loaded by other runs, and its CPU time of 294 minutes is over the 200-minute budget. The benches simulate in ngspice with the
 kit's models at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high)
 and fast (ff, 1.98 V, 85 C, low), and at five fixed-seed mismatch samples at tt where the row asks for
 them. The comparator core is the extracted netlist of its layout (wiring capacitance) in every bench

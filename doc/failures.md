@@ -267,6 +267,13 @@ clock buffer and the core's clock path still toggled at 8 MHz, and the same benc
 clock stopped. A kit and2 cell in place of the clock buffer now holds the analog clock low while en
 is low, which gives 20 nA with the clock running.
 
+## Model
+
+**Model integrators wound up in an overload.** At 1.5 uA the model's y2 reached -122 V and, back at
+0.5 uA, its words swung between 616 and 4038, because the integrators had no output limit. Both now
+stop at the OTAs' swing (-0.55 to +0.95 V about vcm), and the logic bench checks the words' level
+through the overload.
+
 ## Logic
 
 **d_cosim output count.** An output vector declared one bit short gave "mismatched XSPICE/co-simulator
@@ -276,6 +283,11 @@ output counts: 24/23". The vector is now [23:0], and the benches treat that warn
 the net force.
 
 ## Benches
+
+**Whole-modulator runs past their time limit under load.** In the clean-clone CI run at 4fb4396 the
+transfer and agree benches at tt ran past their 20 minutes, because three model runs and the sine run
+shared the eight cores. Alone they take 10.8 and about 11 minutes. CI must run on an otherwise idle
+machine.
 
 **Edge bench inputs kept a residue.** With 100 kOhm and about 110 fF on each input, a 100 mV step
 applied 60 ns before the edge left about 0.4 mV. The inputs now step 5 ns after a rising edge, and

@@ -115,11 +115,7 @@ proc sine::harmonic_dbc {samples cycles osr order} {
     }
 
     set mean [expr {double([tcl::mathop::+ {*}$samples]) / $length}]
-    set windowed {}
-    foreach sample $samples weight [sndr::hann $length] {
-        lappend windowed [expr {($sample - $mean) * $weight}]
-    }
-    set power [sndr::power_spectrum $windowed]
+    set power [sndr::windowed_power $samples $mean]
 
     set signal 0.0
     set distortion 0.0

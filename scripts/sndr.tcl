@@ -39,6 +39,15 @@ proc sndr::hann {length} {
 }
 
 # squared magnitude of bins 0 to length/2 of a real record, radix-2 in place
+# power spectrum of a record with its mean removed, under a Hann window
+proc sndr::windowed_power {samples mean} {
+    set windowed {}
+    foreach sample $samples weight [sndr::hann [llength $samples]] {
+        lappend windowed [expr {($sample - $mean) * $weight}]
+    }
+    return [sndr::power_spectrum $windowed]
+}
+
 proc sndr::power_spectrum {samples} {
     set length [llength $samples]
     set stages 0
@@ -109,11 +118,7 @@ proc sndr::measure {samples cycles osr} {
     }
 
     set mean [expr {[tcl::mathop::+ {*}$samples] / $length}]
-    set windowed {}
-    foreach sample $samples weight [sndr::hann $length] {
-        lappend windowed [expr {($sample - $mean) * $weight}]
-    }
-    set power [sndr::power_spectrum $windowed]
+    set power [sndr::windowed_power $samples $mean]
 
     set signal 0.0
     set noise 0.0

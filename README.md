@@ -139,14 +139,15 @@ it to the trim code by the bank's nominal 2.4% a step, which is 1.6% off at slow
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| model SNDR at -6 dBFS (model) | 74.48 dB | 74.10 dB | | 72 dB at slow (76 dB stretch) |
+| model SNDR at -6 dBFS (model) | 74.48 dB | 74.10 dB | 73.77 dB | 72 dB at slow (76 dB stretch) |
 | model against transistors, first word at 300 nA | 0.098% | 0.122% | 0.024% | 1.5% |
 | model against transistors, swing of y1 and y2 | 8.8% | 6.5% | 3.5% | 10% (own row) |
-| trim code, transistors and model | 7 and 7 | 2 and 2 | | |
+| trim code, transistors and model | 7 and 7 | 2 and 2 | 13 and 13 | |
+| model transfer error, 50 nA to 950 nA (model) | -0.32% | +0.30% | -0.66% | |
 
-The SNDR at slow comes from `signoff sim signoff/furca.toml model --corner slow` and at tt from the
-same at tt, and the agreement from `signoff sim signoff/furca.toml agree` at each corner, on this tree
-before its last CI run. The planted circuit fault tests/faults/int2_r2_double_length.patch draws R2 at
+The SNDR, the trim codes and the transfer error come from the runs of `make model-transfer` on commit
+ffaf1e2 (doc/model_transfer.md), and the agreement from `signoff sim signoff/furca.toml agree` at each
+corner, on the tree before the CI run at 4fb4396. The planted circuit fault tests/faults/int2_r2_double_length.patch draws R2 at
 twice its length and gives 64.6 dB at slow. `make model` runs the model bench at one corner
 (CORNER, slow by default) and prints its SNDR, trim codes and first words. `make model-transfer`
 sweeps the model's input from 0 to 1 uA at every corner into doc/model_transfer.md.
@@ -203,10 +204,9 @@ model's spectrum and transfer error from `make model_plots`.
 
 The block benches also run at the crossings of the supply, temperature and passive ranges with the
 schematic core (`make crossings`, outside CI), and doc/crossings.md holds the figures of the last such
-run. Every row held there but the DAC edge movement, which was 29.5 ps at slow and -20 C with the
-passives low and 14.9 ps at slow and 85 C. In both, only the first case steered early, because its bit
-followed the operating point's static level. The edge deck now turns the decision over twice before
-its cases, and the crossings have not been run again since, so `signoff/pending` still lists the row.
+run. Every row holds there. The DAC edge movement, which was 29.5 ps at slow and -20 C with the
+passives low before the edge deck turned the decision over twice ahead of its cases, is now at most
+0.5 ps at every crossing.
 
 ## Sine run
 

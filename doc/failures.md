@@ -181,7 +181,8 @@ model 2 to 3 dB (72.18 dB against 74.10 dB without that line). Starting the case
 operating point's static level instead of a decision one period earlier, so the drivers' history
 and not the input set its edge. Both edge decks now hold the cases back by two periods, in which the
 decision turns over twice. The model bench's table then gives -10 uV within 0.4 ps of the other
-cases and 74.10 dB at slow (`signoff sim signoff/furca.toml model --corner slow`).
+cases and 74.10 dB at slow (`signoff sim signoff/furca.toml model --corner slow`). The crossings run
+again with the warm-up (`make crossings`) gave at most 0.5 ps of spread at every crossing.
 
 ## DAC
 

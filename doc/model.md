@@ -104,20 +104,24 @@ it against 76 dB.
 ## Results
 
 Every figure below comes from the model, with block parameters from `signoff sim signoff/furca.toml
-model` at the corner named (extracted comparator core, other blocks schematic). The tt and slow runs
-were made on this tree. The fault run applied `tests/faults/int2_r2_double_length.patch` to a copy.
+model` at the corner named (extracted comparator core, other blocks schematic), run for `make
+model-transfer` on commit ffaf1e2. The fault run applied `tests/faults/int2_r2_double_length.patch` to
+a copy in an earlier run.
 
-| Run | Trim code, transistors and model | k2 at code 7 | c | sndr_db | CPU time |
-|---|---|---|---|---|---|
-| tt | 7 and 7 | 1.963 | 1.004 | 74.48 dB | 6.9 min |
-| slow | 2 and 2 | 1.588 | 1.102 | 72.18 dB | 6.7 min |
-| slow, R2 at twice its length | 2 and 2 | 0.811 | 1.102 | 64.58 dB | 7.8 min |
+| Run | Trim code, transistors and model | k2 at code 7 | c | sndr_db |
+|---|---|---|---|---|
+| tt | 7 and 7 | 1.963 | 1.004 | 74.48 dB |
+| slow | 2 and 2 | 1.588 | 1.102 | 74.10 dB |
+| fast | 13 and 13 | 2.512 | 0.900 | 73.77 dB |
+| slow, R2 at twice its length | 2 and 2 | 0.811 | 1.102 | 64.58 dB |
 
-The slow figure stands only 0.18 dB above the row, and the delay table sets it. The edge case at
--10 uV, the first case of its run, steers 31 ps earlier than every other case of its sign, which agree
-within 0.4 ps. In the model that becomes an input-dependent edge for small inputs. With that line left
-out of the same parameter file the model gives 74.10 dB at slow. A run with the cases started 1 us
-later left the first case 31 ps early and gave 70.96 dB, so the shift does not come from the DAC
-mirror's settling after the operating point. It follows the first case, which is the only one preceded
-by a long run of zeros, and may be a history effect of the DAC switches that the table attributes to
-the input. `make model-transfer` has not been run yet, so `doc/model_transfer.md` does not exist.
+The parameter file holds k2, the product T/(R2 C2), at code 7, and the model scales it to the trim
+code. There it stands 9.8% low at slow and 9.8% high at fast against its nominal of 2, because the
+trim code corrects C2 but not R2. The delay table's -10 uV case, the first case of the
+edge run, once steered 31 ps early and cost the model 2 dB at slow. The edge deck now turns the
+decision over twice before its cases, and every case then agrees within 0.4 ps.
+
+The transfer error across the range, the first sinc2 word after valid against the input's share of
+4096, is recorded in `doc/model_transfer.md` and plotted in `doc/model_transfer.png`. It is at most
+0.66% of full scale from 50 nA to 950 nA, at fast, where the main DAC's charge per one stands
+491 ps above the pin current's period charge.

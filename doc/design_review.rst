@@ -167,7 +167,8 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
        bisection in the same run. spread_ps is printed only when all ten cases resolve.
      - ``edge`` (dac_edge, edge_resolved and comparator_hysteresis) in both configurations, on the
        extracted core. At slow the extracted core keeps 24 uV and misses the three rows, which stand in
-       ``signoff/pending``.
+       ``signoff/pending``. The memory comes from the StrongARM's slow regeneration at ss and -20 C
+       (``doc/failures.md``).
    * - 20
      - DAC settling margin
      - The main DAC settled to 0.2% in 1.9 us at slow against the 2 us bias phase, on the nominal

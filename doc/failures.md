@@ -128,6 +128,33 @@ one gives 2 uV at tt and 5 uV at fast in the trip search alone, and 24 uV at slo
 where the DAC switches load the drivers. The node that carries the memory at slow is not found, so
 the slow corner misses comparator_hysteresis, edge_resolved and, through them, the DAC edge rows.
 
+**Hysteresis at slow traced to the StrongARM's slow regeneration.** The search part of the edge
+deck was run at slow on edited copies of the extracted netlist from `signoff sim
+signoff/furca_core.toml edge --corner slow` (21 uV unedited, one ngspice thread). With the 100 mV
+setups in the other order the trip point still follows the last decision, so it is memory and not a
+drift since the operating point. The gate voltages at the start of each evaluation agree within
+0.2 uV after either decision, so the input source has settled. At the trip point the StrongARM's
+outputs hover near 0.68 V, where the cross-coupled nfets barely conduct at ss and -20 C, and resolve
+about 18 ns after the edge with a regeneration time constant of about 1.8 ns. Sub-microvolt
+differences that the last decision leaves anywhere then set the outcome.
+
+| Edited copy of the extracted core | Hysteresis |
+|---|---|
+| all wiring capacitors removed | 1 uV |
+| capacitors among the StrongARM's nodes and to the supplies removed | 1 uV |
+| capacitors from the StrongARM's nodes to its inputs removed | 5 uV |
+| capacitors from the StrongARM to every other net removed | 25 uV |
+| that, with the comparator clock chain driven by an ideal source | 21 uV |
+| two inverters between the SR latch and its set and reset inverters | 21 uV |
+| evaluation window 1.5 or 2 times longer | 20 or 21 uV |
+| input sources of 10 kOhm instead of 100 kOhm | 87 uV |
+| cross-coupled nfets as nfet_01v8_lvt, w = 1, 2, 3 and 4 um | 12, 8, 6 and 5 uV |
+
+No single coupling path carries the memory, so no wiring change can remove it. A stronger
+regeneration at slow does, and the lvt cross-coupled pair is the direction for the next drawn core,
+but at 5 uV for four times the width, before the extra wiring of wider fingers, it leaves no margin
+against the 5 uV limit and was not drawn. The row stays missed at slow.
+
 **A coarser trip search moved the trip point.** The edge bench's trip search at a maximum step of
 100 ps instead of 50 ps took a third less time, but at fast it found the trip point at 598.5 uV
 against 623.5 and 633.5 uV at 50 ps, and a 10 uV case about it did not resolve. The search keeps

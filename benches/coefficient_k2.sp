@@ -29,6 +29,8 @@ ccmp cmp 0 20f
 cy2 y2 0 50f
 
 .control
+* one thread a run
+set num_threads=1
 save v(y1) v(y2)
 tran 1n 3.5u 0 1n
 meas tran y2_high_start find v(y2) at=2.05u

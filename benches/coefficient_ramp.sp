@@ -30,6 +30,8 @@ rt2 t2_source t2 50
 rt3 t3_source t3 50
 
 .control
+* one thread a run
+set num_threads=1
 save v(xfurca.y1)
 tran 1n 4.25u 0 1n
 * y1 after the reset is released and before the DAC turns on, and after it turns off

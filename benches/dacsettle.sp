@@ -45,6 +45,8 @@ cbit bit 0 20f
 cdec dec 0 10f
 
 .control
+* one thread a run
+set num_threads=1
 save i(vsum1) i(vsupply) v(iref)
 tran 1n 5u
 meas tran idd_powerdown avg i(vsupply) from=0.3u to=0.8u

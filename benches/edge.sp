@@ -2,6 +2,8 @@ Furca comparator core and DAC edge timing across inputs
 .include $ROOT/benches/edge.inc
 
 .control
+* one thread a run
+set num_threads=1
 save v(vdd) v(clk) v(s1) v(s1b) v(xquantizer.xcore.decision) v(xquantizer.xcore.decision_b) v(xquantizer.gclk) v(xquantizer.gclk_b)
 
 * trip point after a 100 mV decision of each sign, by bisection over +-2.048 mV to 1 uV in the first

@@ -2,6 +2,8 @@ Furca DAC edge delay of each edge case about the comparator's reference, for the
 .include $ROOT/benches/edge.inc
 
 .control
+* one thread a run
+set num_threads=1
 save v(vdd) v(clk) v(s1) v(s1b)
 
 * The ten cases of the edge bench in one run, about the reference instead of the trip point, so that

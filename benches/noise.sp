@@ -39,6 +39,8 @@ vs3 s3 0 {vdd}
 vs3b s3b 0 0
 
 .control
+* one thread a run
+set num_threads=1
 noise v(y1) iphoto dec 20 100 62.5k
 setplot noise2
 let in_pa_rthz = inoise_total / sqrt(62.5k - 100) * 1e12

@@ -38,6 +38,8 @@ cdirect cmp 0 30f
 cref vcmb 0 0.3p
 
 .control
+* one thread a run
+set num_threads=1
 save y1 y2 vcmb
 op
 let y1_dc = v(y1)

@@ -45,6 +45,8 @@ vsum2 sum2 0 0.7
 cmux out 0 30f
 
 .control
+* one thread a run
+set num_threads=1
 save ota out sum vcm ibias xint1.xota.tail vdd vprobe#branch
 op
 let vsd = v(vdd) - v(xint1.xota.tail)

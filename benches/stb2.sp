@@ -46,6 +46,8 @@ vcmb vcmb 0 0.7
 xres vdd 0 vcm vcmb out sum1 inverted inverted ibiasr en furca_resonator
 
 .control
+* one thread a run
+set num_threads=1
 save ota out sum vcm xint2.xota.tail vdd vprobe#branch
 op
 let vsd = v(vdd) - v(xint2.xota.tail)

@@ -34,6 +34,8 @@ idump 0 vcmb 3u
 rdump vcmb 0 100meg
 
 .control
+* one thread a run
+set num_threads=1
 save oinv neg ofol vcmb xinv.xota.tail xfol.tail vdd vprinv#branch vprfol#branch
 op
 let vsd_inv = v(vdd) - v(xinv.xota.tail)

@@ -123,6 +123,9 @@ proc datasheet::rows {folder config} {
             set source [datasheet::source [dict get $spec figure] $netlists($name) $folder]
         } elseif {[dict get $row Worst] ne ""} {
             error "table.md gives $name a figure that values.csv does not hold"
+        } elseif {[file isdirectory [file join $folder [lindex [split [dict get $spec figure] .] 0]]]} {
+            # a bench that ran at every corner but could not print the figure at one
+            set source [datasheet::source [dict get $spec figure] "" $folder]
         } else {
             set source "not run"
         }

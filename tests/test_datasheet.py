@@ -42,6 +42,19 @@ def test_each_figure_carries_its_source(run_tcl, tmp_path):
     assert rows["model_agreement"]["Source"] == "not run"
 
 
+def test_unmeasured_row_of_a_bench_that_ran_keeps_its_source(run_tcl, tmp_path):
+    def add_agree(case):
+        run = case / "spec" / "agree" / "tt"
+        run.mkdir(parents=True)
+        shutil.copy(case / "spec" / "wake" / "tt" / "cells.spice", run / "cells.spice")
+    text, err = generate(run_tcl, tmp_path, add_agree)
+    assert text is not None, err
+    rows = figure_rows(text)
+    assert rows["model_agreement"]["Source"] == "model against extracted layout"
+    assert rows["model_agreement"]["Worst"] == ""
+    assert rows["model_agreement"]["Status"] == "not measured"
+
+
 def test_worst_typical_and_limit(run_tcl, tmp_path):
     text, err = generate(run_tcl, tmp_path)
     assert text is not None, err

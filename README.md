@@ -53,10 +53,9 @@ The analog top is `furca_modulator` (spice/) and the logic top is `furca_logic` 
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` at commit 16a769a, which ran `signoff run
-signoff/furca.toml` and `signoff run signoff/furca_core.toml`, unless a row says otherwise. The later
-clean-clone run at 4fb4396 failed because the transfer and agree benches at tt ran past 20 minutes on
-a machine loaded by other runs, and its CPU time of 294 minutes is over the 200-minute budget. The benches simulate in ngspice with the
+Every figure below comes from the clean-clone `.ci/run` at commit bf60a3c, which ran `signoff run
+signoff/furca.toml` and `signoff run signoff/furca_core.toml` alone on the machine, unless a row says
+otherwise. doc/datasheet.md holds every row of that run. The benches simulate in ngspice with the
 kit's models at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high)
 and fast (ff, 1.98 V, 85 C, low), and at five fixed-seed mismatch samples at tt where the row asks for
 them. The comparator core is the extracted netlist of its layout (wiring capacitance) in every bench
@@ -84,7 +83,7 @@ the worst figure, where it occurred, the limit and the margin to it.
 | input-referred noise, estimated from .noise (stretch) | noise | schematic | 0.65 pA/rtHz | fast | 1 pA/rtHz | 0.35 pA/rtHz |
 
 At slow the DAC edge row prints no spread, because two of its ten cases do not resolve there (see
-below). At tt and fast every case resolves and the edge moves 2.1 ps and 1.6 ps. The direct path's
+below). At tt and fast every case resolves and the edge moves 0.3 ps and 0.4 ps. The direct path's
 coefficient c is 1.10 at slow, 1.00 at tt and 0.90 at fast, and the peak of the two integrators with
 the resonator closed lies at 29.4 kHz at slow, 35.7 kHz at tt and 44.4 kHz at fast.
 
@@ -97,7 +96,7 @@ The project adds rows of its own for the cases of its design review.
 | power-down current, clock stopped low, 85 C | powerdown | extracted core | 0.021 uA | fast | 2 uA | 1.98 uA |
 | DAC charge per one, isolated against a run (dac_pattern) | dacq | extracted core | 13.5 ps | slow | 20 ps | 6.5 ps |
 | DAC charge per pulse of ones (dac_pulse) | dacq | extracted core | -27.0 ps (missed) | slow | -10 to 10 ps | |
-| DAC edge, rising against falling | edge | extracted core | 6.9 ps | slow | 20 ps | 13.1 ps |
+| DAC edge, rising against falling | edge | extracted core | 7.0 ps | slow | 20 ps | 13.0 ps |
 | edge cases that do not resolve, of 10 | edge | extracted core | 2 (missed) | slow | 0 | |
 | comparator hysteresis | edge | extracted core | 24 uV (missed) | slow | 5 uV | |
 | comparator offset in calibration | caltrip | extracted core | 0.92 mV | fast | 8 mV | 7.08 mV |
@@ -112,7 +111,7 @@ ones (-10.7 ps at tt, -27.0 ps at slow, -3.6 ps at fast) and per one against the
 the pulse figures were -3.3, 6.8 and -4.6 ps, so the drawn drivers move them. The edge bench finds the
 comparator's trip point after a 100 mV decision of each sign by bisection to 1 uV, and applies its ten
 cases about that point. The extracted core's offset there is 0.31 mV at tt, and its hysteresis is
-2 uV at tt, 5 uV at fast and 24 uV at slow. `signoff/pending` lists every row that is not met, with its
+2 uV at tt, 5 uV at fast and 24 uV at slow, where the StrongARM regenerates slowly (doc/failures.md). `signoff/pending` lists every row that is not met, with its
 figure and reason, and every part that is not built yet.
 
 ## Calibration over mismatch
@@ -146,8 +145,7 @@ it to the trim code by the bank's nominal 2.4% a step, which is 1.6% off at slow
 | model transfer error, 50 nA to 950 nA (model) | -0.32% | +0.30% | -0.66% | |
 
 The SNDR, the trim codes and the transfer error come from the runs of `make model-transfer` on commit
-ffaf1e2 (doc/model_transfer.md), and the agreement from `signoff sim signoff/furca.toml agree` at each
-corner, on the tree before the CI run at 4fb4396. The planted circuit fault tests/faults/int2_r2_double_length.patch draws R2 at
+ffaf1e2 (doc/model_transfer.md), and the agreement from the clean-clone CI run at bf60a3c. The planted circuit fault tests/faults/int2_r2_double_length.patch draws R2 at
 twice its length and gives 64.6 dB at slow. `make model` runs the model bench at one corner
 (CORNER, slow by default) and prints its SNDR, trim codes and first words. `make model-transfer`
 sweeps the model's input from 0 to 1 uA at every corner into doc/model_transfer.md.
@@ -254,12 +252,11 @@ extracted core with furca_front and furca_dac as schematics.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| DAC edge movement (spread_ps) | 2.1 ps | not printed (missed) | 1.6 ps | 20 ps |
-| rising against falling edge (asymmetry_ps) | 1.62 ps | 6.9 ps | 0.82 ps | 20 ps |
+| DAC edge movement (spread_ps) | 0.3 ps | not printed (missed) | 0.4 ps | 20 ps |
+| rising against falling edge (asymmetry_ps) | 2.04 ps | 7.0 ps | 1.1 ps | 20 ps |
 | edge cases that do not resolve, of 10 | 0 | 2 (missed) | 0 | 0 |
 | hysteresis | 2 uV | 24 uV (missed) | 5 uV | 5 uV |
 | offset of the trip point (reported) | 314 uV | 148 uV | 638 uV | none |
-| decision time at 10 uV (reported) | 5.0 ns | | 3.1 ns | none |
 
 The two cases that do not resolve at slow are the 10 uV inputs, which the 24 uV of hysteresis there
 keeps on the side of the last decision. Mismatch was not simulated on the extracted core.
@@ -315,8 +312,9 @@ Run the tests of the project's own measurement scripts:
 
 CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test` and
 `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with its own CPU
-time. On a clean clone of this tree it took 170.4 CPU minutes (26 minutes on eight cores), and both
-configurations ended SIGNOFF OPEN, with every failing row listed in `signoff/pending`. Neither the
+time. The clean-clone run at bf60a3c, alone on eight cores, took 276.8 CPU minutes, over its budget of
+200, because ngspice ran two threads a run. Every deck now asks for one thread, and the figures stay
+the same. Both configurations ended SIGNOFF OPEN, with every failing row listed in `signoff/pending`. Neither the
 crossings nor the 30-sample calibration runs in CI.
 
 ## Layout of the repository

@@ -317,6 +317,13 @@ transfer and agree benches at tt ran past their 20 minutes, because three model 
 shared the eight cores. Alone they take 10.8 and about 11 minutes. CI must run on an otherwise idle
 machine.
 
+**CI over its CPU budget on an idle machine.** The clean-clone CI run at bf60a3c, alone on eight
+cores, took 276.8 CPU minutes against 200, with every bench inside its time limit. ngspice starts two
+OpenMP threads by default, and with eight runs sharing the cores the second thread adds about half
+again to each run's CPU time. Every deck now sets one thread before it simulates. On the edge deck's
+trip check at slow this took 18 s of CPU against 27 s with two threads, and 18 s of wall time against
+15 s, with the same figures.
+
 **Edge bench inputs kept a residue.** With 100 kOhm and about 110 fF on each input, a 100 mV step
 applied 60 ns before the edge left about 0.4 mV. The inputs now step 5 ns after a rising edge, and
 each case follows a 100 mV setup of the other sign.

@@ -131,8 +131,9 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - Whole-modulator runs end at their last figure, each bench bounds its run time, and ``.ci/run``
        prints its CPU time. A 5 ns step lost DAC charge and was rejected, while 2 ns keeps the wake and
        transfer words and the calibration's code. The agreement bench takes k1 from its run's first
-       calibration ramp instead of separate ramps.
-     - ``.ci/run`` (its CPU time line).
+       calibration ramp instead of separate ramps. Every deck asks ngspice for one thread.
+     - ``.ci/run`` (its CPU time line): 231.2 CPU minutes on a clean clone at 6e6a311, over the
+       budget and listed in ``signoff/pending``.
    * - 17
      - DAC pulse of ones short at tt
      - The charge bench gives 39.7 to 39.9 ps with its windows swapped or moved 2 us later, so each

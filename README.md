@@ -312,9 +312,11 @@ Run the tests of the project's own measurement scripts:
 
 CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test` and
 `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with its own CPU
-time. The clean-clone run at bf60a3c, alone on eight cores, took 276.8 CPU minutes, over its budget of
-200, because ngspice ran two threads a run. Every deck now asks for one thread, and the figures stay
-the same. Both configurations ended SIGNOFF OPEN, with every failing row listed in `signoff/pending`. Neither the
+time. The clean-clone run at bf60a3c, alone on eight cores, took 276.8 CPU minutes, because ngspice ran
+two threads a run. Every deck now asks for one thread. The clean-clone run at 6e6a311 gave the same
+106 figures in 231.2 CPU minutes (46 minutes on eight cores), which is still over the budget of 200
+and stands in `signoff/pending`. Both configurations ended SIGNOFF OPEN in both runs, with every
+failing row listed in `signoff/pending`. Neither the
 crossings nor the 30-sample calibration runs in CI.
 
 ## Layout of the repository

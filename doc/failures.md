@@ -322,7 +322,10 @@ cores, took 276.8 CPU minutes against 200, with every bench inside its time limi
 OpenMP threads by default, and with eight runs sharing the cores the second thread adds about half
 again to each run's CPU time. Every deck now sets one thread before it simulates. On the edge deck's
 trip check at slow this took 18 s of CPU against 27 s with two threads, and 18 s of wall time against
-15 s, with the same figures.
+15 s, with the same figures. The next clean-clone run, at 6e6a311, gave the same 106 figures in 231.2
+CPU minutes, still over the budget. Its runs' wall times, which on eight busy cores stand close to
+their CPU times, add up to 71 minutes for the wake bench's eight runs, 39 for agree, 36 for the edge
+bench in both configurations and 30 for coefficient.
 
 **Edge bench inputs kept a residue.** With 100 kOhm and about 110 fF on each input, a 100 mV step
 applied 60 ns before the edge left about 0.4 mV. The inputs now step 5 ns after a rising edge, and

@@ -124,7 +124,7 @@ proc datasheet::rows {folder config} {
         } elseif {[dict get $row Worst] ne ""} {
             error "table.md gives $name a figure that values.csv does not hold"
         } elseif {[file isdirectory [file join $folder [lindex [split [dict get $spec figure] .] 0]]]} {
-            # a bench that ran at every corner but could not print the figure at one
+            # the bench ran, but at some corner it printed no figure for this row
             set source [datasheet::source [dict get $spec figure] "" $folder]
         } else {
             set source "not run"

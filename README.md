@@ -111,8 +111,9 @@ ones (-10.7 ps at tt, -27.0 ps at slow, -3.6 ps at fast) and per one against the
 the pulse figures were -3.3, 6.8 and -4.6 ps, so the drawn drivers move them. The edge bench finds the
 comparator's trip point after a 100 mV decision of each sign by bisection to 1 uV, and applies its ten
 cases about that point. The extracted core's offset there is 0.31 mV at tt, and its hysteresis is
-2 uV at tt, 5 uV at fast and 24 uV at slow, where the StrongARM regenerates slowly (doc/failures.md). `signoff/pending` lists every row that is not met, with its
-figure and reason, and every part that is not built yet.
+2 uV at tt, 5 uV at fast and 24 uV at slow, where the StrongARM regenerates slowly (doc/failures.md).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part that is
+not built yet.
 
 ## Calibration over mismatch
 
@@ -145,8 +146,10 @@ it to the trim code by the bank's nominal 2.4% a step, which is 1.6% off at slow
 | model transfer error, 50 nA to 950 nA (model) | -0.32% | +0.30% | -0.66% | |
 
 The SNDR, the trim codes and the transfer error come from the runs of `make model-transfer` on commit
-ffaf1e2 (doc/model_transfer.md), and the agreement from the clean-clone CI run at bf60a3c. The planted circuit fault tests/faults/int2_r2_double_length.patch draws R2 at
-twice its length and gives 64.6 dB at slow. `make model` runs the model bench at one corner
+ffaf1e2 (doc/model_transfer.md), and the agreement from the clean-clone CI run at bf60a3c. The planted
+circuit fault tests/faults/int2_r2_double_length.patch draws R2 at twice its length. The model gave
+64.6 dB at slow with it in an earlier `signoff sim` of the model bench on a patched copy, and the CI
+runs at bf60a3c and 6e6a311 caught it. `make model` runs the model bench at one corner
 (CORNER, slow by default) and prints its SNDR, trim codes and first words. `make model-transfer`
 sweeps the model's input from 0 to 1 uA at every corner into doc/model_transfer.md.
 

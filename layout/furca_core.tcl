@@ -9,8 +9,8 @@ set devices {
     {sa_tail            pfet_01v8     4    0.25 1 tail             comp_clk_b       vdd                 sa     p {0}}
     {sa_inp             pfet_01v8_lvt 8    0.5  2 drain_p          inp              tail                sa     p {-3 2}}
     {sa_inn             pfet_01v8_lvt 8    0.5  2 drain_n          inn              tail                sa     p {-2 3}}
-    {sa_cross_pp        pfet_01v8     2    0.25 1 out_p            out_n            drain_p             sa     p {-5}}
-    {sa_cross_pn        pfet_01v8     2    0.25 1 out_n            out_p            drain_n             sa     p {5}}
+    {sa_cross_pp        pfet_01v8_lvt 2    0.35 1 out_p            out_n            drain_p             sa     p {-5}}
+    {sa_cross_pn        pfet_01v8_lvt 2    0.35 1 out_n            out_p            drain_n             sa     p {5}}
     {sa_cross_np        nfet_01v8     1    0.15 1 out_p            out_n            vss                 sa     n {-2.5}}
     {sa_cross_nn        nfet_01v8     1    0.15 1 out_n            out_p            vss                 sa     n {2.5}}
     {sa_reset_op        nfet_01v8     0.5  0.15 1 out_p            comp_clk_b       vss                 sa     n {-3.5}}

@@ -12,8 +12,10 @@ xsa_tail tail comp_clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16
 * lvt pair for headroom at the slow corner, 0.5 um for offset
 xsa_inp drain_p inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xsa_inn drain_n inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xsa_cross_pp out_p out_n drain_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsa_cross_pn out_n out_p drain_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Lvt cross-coupled pfets, because at ss, 1.62 V and -20 C the regular ones sat below threshold
+* at balance (Vsg 0.93 V against 1.01 V) and the latch regenerated with a 1.8 ns time constant.
+xsa_cross_pp out_p out_n drain_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsa_cross_pn out_n out_p drain_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsa_cross_np out_p out_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsa_cross_nn out_n out_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsa_reset_op out_p comp_clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -58,12 +58,16 @@ model-transfer: logic layout
 	tclsh scripts/model_transfer.tcl build/model_transfer.csv doc/model_transfer.md \
 		$(foreach corner,$(MODEL_CORNERS),$(corner) build/signoff/model_$(corner)/spec/model/$(corner)/furca_model.parameters)
 
-# thirty mismatch samples of the calibration, recorded in doc/calibration.md; too long for CI
+# thirty mismatch samples of the calibration with its threshold terms, recorded in doc/calibration.md; too long for CI
+CALIBRATION_CONFIG := calibration/furca_calibration.toml
 CALIBRATION_SAMPLES := 30
+CALIBRATION_JOBS ?= 3
+CALIBRATION_RUN := build/signoff/calibration
 calibration: logic layout
-	$(SIGNOFF) sim $(CONFIG) coefficient --corner tt --samples $(CALIBRATION_SAMPLES) --out build/signoff/calibration
-	tclsh scripts/calibration_record.tcl build/signoff/calibration/spec/coefficient $(CALIBRATION_SAMPLES) \
-		"the run \`signoff sim signoff/furca.toml coefficient --corner tt --samples $(CALIBRATION_SAMPLES)\`" doc/calibration.md
+	COEFFICIENT_PARTS="coefficients terms" $(SIGNOFF) sim $(CALIBRATION_CONFIG) coefficient --corner tt \
+		--samples $(CALIBRATION_SAMPLES) -j $(CALIBRATION_JOBS) --out $(CALIBRATION_RUN)
+	tclsh scripts/calibration_record.tcl $(CALIBRATION_RUN)/spec/coefficient $(CALIBRATION_SAMPLES) \
+		"the run \`signoff sim $(CALIBRATION_CONFIG) coefficient --corner tt --samples $(CALIBRATION_SAMPLES)\` with COEFFICIENT_PARTS set to coefficients and terms" doc/calibration.md
 
 # the transistor sine at -6 dBFS over 4096 periods at tt, recorded in doc/sine.md; two and a half hours of one core, too long for CI
 SINE_CONFIG := sine/furca_sine.toml

@@ -85,10 +85,88 @@ proc coefficient::c_at {context code} {
     return [coefficient::c [ngspice::figure $values direct_steered] [ngspice::figure $values direct_dumped]]
 }
 
+# Both decks hold the modulator ahead of every other device, so that each kit device takes the draw
+# that it has in the calibration deck.
+proc coefficient::terms_at {context code} {
+    set values [coefficient::simulate $context terms benches/coefficient_terms.sp [coefficient::bits $code trimmed]]
+    set terms [dict create]
+    foreach name {ota_offset_mv injection_mv tap_error_mv step_shift_mv} {
+        dict set terms $name [ngspice::figure $values $name]
+    }
+    set values [coefficient::simulate $context trip benches/coefficient_trip.sp [coefficient::bits $code trimmed]]
+    dict set terms trip_offset_mv [ngspice::figure $values trip_offset_mv]
+    return $terms
+}
+
+# A step keeps its trial bit when y1 at the comparing edge lies below vcal plus the trip offset. The
+# ramp starts at vcm plus OTA1's offset and the reset's charge, so the step keeps its bit once 8 k1
+# exceeds 0.395 V by the offset, the charge and the tap error less the trip offset. The search tests
+# code 8 in its first step, from a long reset, and every other code in a later step, which also carries
+# the step shift.
+proc coefficient::threshold_error_mv {terms {step later}} {
+    foreach name {ota_offset_mv injection_mv tap_error_mv trip_offset_mv step_shift_mv} {
+        if {![dict exists $terms $name]} {
+            error "no $name among the threshold terms"
+        }
+        if {![string is double -strict [dict get $terms $name]]} {
+            error "$name is not a number: [dict get $terms $name]"
+        }
+    }
+    if {$step ni {first later}} {
+        error "step $step is neither first nor later"
+    }
+    dict with terms {
+        set error [expr {$ota_offset_mv + $injection_mv + $tap_error_mv - $trip_offset_mv}]
+        if {$step eq "later"} {
+            set error [expr {$error + $step_shift_mv}]
+        }
+    }
+    return $error
+}
+
+# parts to run, the coefficients unless the environment names the terms too
+proc coefficient::parts {} {
+    global env
+    set parts coefficients
+    if {[info exists env(COEFFICIENT_PARTS)]} {
+        set parts $env(COEFFICIENT_PARTS)
+    }
+    if {[llength $parts] == 0} {
+        error "COEFFICIENT_PARTS names no part"
+    }
+    foreach part $parts {
+        if {$part ni {coefficients terms}} {
+            error "unknown part $part in COEFFICIENT_PARTS, expected coefficients or terms"
+        }
+    }
+    return $parts
+}
+
 proc coefficient::main {} {
+    set context [coefficient::context]
+    set parts [coefficient::parts]
+    if {"coefficients" in $parts} {
+        coefficient::coefficients $context
+    }
+    if {"terms" in $parts} {
+        coefficient::terms $context
+    }
+}
+
+# The terms are measured at the nominal code 7. The reset's charge in mV scales with 1/C1, which moves
+# it by a few percent of itself between the codes that the search chooses.
+proc coefficient::terms {context} {
+    set terms [coefficient::terms_at $context 7]
+    dict for {name value} $terms {
+        puts "$name = [format %.4f $value]"
+    }
+    puts "first_threshold_error_mv = [format %.4f [coefficient::threshold_error_mv $terms first]]"
+    puts "threshold_error_mv = [format %.4f [coefficient::threshold_error_mv $terms later]]"
+}
+
+proc coefficient::coefficients {context} {
     variable k1_nominal_mv
     variable k2_nominal
-    set context [coefficient::context]
 
     lassign [coefficient::calibrate $context] code
     lassign [coefficient::ramps $context $code] k1 k1_nominal_code

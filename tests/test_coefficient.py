@@ -62,3 +62,63 @@ def test_c_keeps_the_sign_of_the_step(run_tcl):
 @pytest.mark.parametrize("steered", ["", "nan", "0.8V"])
 def test_c_needs_two_numbers(run_tcl, steered):
     assert fails(run_tcl, f"coefficient::c {{{steered}}} 0.7")
+
+
+def terms(ota=1.0, injection=0.5, tap=-0.25, trip=2.0, shift=3.0):
+    return (f"[dict create ota_offset_mv {ota} injection_mv {injection} tap_error_mv {tap} "
+            f"trip_offset_mv {trip} step_shift_mv {shift}]")
+
+
+def threshold(run_tcl, step, **changes):
+    return float(value(run_tcl, f"coefficient::threshold_error_mv {terms(**changes)} {step}"))
+
+
+def test_threshold_error_adds_the_start_and_takes_off_the_trip(run_tcl):
+    assert threshold(run_tcl, "first") == pytest.approx(-0.75)
+    assert threshold(run_tcl, "first", trip=-2.0) == pytest.approx(3.25)
+    assert threshold(run_tcl, "first", ota=-3.0, tap=0.25) == pytest.approx(-4.25)
+
+
+def test_later_steps_take_the_shift(run_tcl):
+    assert threshold(run_tcl, "later") == pytest.approx(2.25)
+    assert threshold(run_tcl, "later", shift=-3.0) == pytest.approx(-3.75)
+    assert float(value(run_tcl, f"coefficient::threshold_error_mv {terms()}")) == pytest.approx(2.25)
+
+
+def test_first_step_leaves_out_the_shift(run_tcl):
+    assert threshold(run_tcl, "first", shift=-7.0) == pytest.approx(-0.75)
+
+
+def test_unknown_step_fails(run_tcl):
+    assert fails(run_tcl, f"coefficient::threshold_error_mv {terms()} second")
+
+
+@pytest.mark.parametrize("name", ["ota_offset_mv", "injection_mv", "tap_error_mv", "trip_offset_mv", "step_shift_mv"])
+def test_threshold_error_needs_every_term(run_tcl, name):
+    assert fails(run_tcl, f"coefficient::threshold_error_mv [dict remove {terms()} {name}]")
+
+
+def test_threshold_error_needs_numbers(run_tcl):
+    assert fails(run_tcl, "coefficient::threshold_error_mv " + terms(trip="2.0mV"))
+
+
+def parts(run_tcl, setting):
+    return run_tcl(f"{setting}\nputs [coefficient::parts]\n", "coefficient.tcl")
+
+
+def test_parts_default_to_the_coefficients(run_tcl):
+    code, out, err = parts(run_tcl, "unset -nocomplain env(COEFFICIENT_PARTS)")
+    assert code == 0, err
+    assert out == "coefficients"
+
+
+def test_parts_name_the_terms(run_tcl):
+    code, out, err = parts(run_tcl, "set env(COEFFICIENT_PARTS) {coefficients terms}")
+    assert code == 0, err
+    assert out == "coefficients terms"
+
+
+@pytest.mark.parametrize("setting", ["terms offsets", "term", "{}"])
+def test_unknown_or_no_part_fails(run_tcl, setting):
+    code, _, _ = parts(run_tcl, f"set env(COEFFICIENT_PARTS) {setting}")
+    assert code != 0

@@ -45,8 +45,9 @@ cbit bit 0 20f
 cdec dec 0 10f
 
 .control
-* one thread a run
+* one thread a run, KLU solver
 set num_threads=1
+option klu
 save v(xquantizer.xcore.decision) v(vcal) v(vcm) v(vdd)
 
 * bisection of y1 over 0.305 V +-32 mV to 0.25 mV, after two decisions at the same level; a decision

@@ -50,8 +50,9 @@ xdac vdd 0 iref en s1 s1b s2 s2b s3 s3b sum1 sum2 cmp vcmb furca_dac
 ccmp cmp 0 20f
 
 .control
-* one thread a run
+* one thread a run, KLU solver
 set num_threads=1
+option klu
 save v(y2)
 tran 1n 3.5u 0 1n
 meas tran y2_zero_start find v(y2) at=2.05u

@@ -6,8 +6,9 @@ vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 62.3n 125n)
 venable enable_source 0 pwl(0 0 500n 0 501n {vdd})
 
 .control
-* one thread a run
+* one thread a run, KLU solver
 set num_threads=1
+option klu
 save v(vdd) v(cal) v(t0) v(t1) v(t2) v(t3) v(force) v(xfurca.y1)
 * The run stops soon after the search, since the logic sets the final code at the edge where cal falls.
 tran 1n 8.6u 0 2n

@@ -49,8 +49,9 @@ xdac vdd 0 iref en s1 s1b s2 s2b s3 s3b sum1 sum2 cmp vcmb furca_dac
 ccmp cmp 0 20f
 
 .control
-* one thread a run
+* one thread a run, KLU solver
 set num_threads=1
+option klu
 save v(y2) v(cmp)
 tran 1n 2u 0 5n
 meas tran cmp_dumped find v(cmp) at=0.95u

@@ -29,8 +29,9 @@ ccmp cmp 0 20f
 cy2 y2 0 50f
 
 .control
-* one thread a run
+* one thread a run, KLU solver
 set num_threads=1
+option klu
 save v(y1) v(y2)
 tran 1n 3.5u 0 1n
 meas tran y2_high_start find v(y2) at=2.05u

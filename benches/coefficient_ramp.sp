@@ -30,8 +30,9 @@ rt2 t2_source t2 50
 rt3 t3_source t3 50
 
 .control
-* one thread a run
+* one thread a run, KLU solver
 set num_threads=1
+option klu
 save v(xfurca.y1)
 tran 1n 4.25u 0 1n
 * y1 after the reset is released and before the DAC turns on, and after it turns off

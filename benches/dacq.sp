@@ -65,8 +65,9 @@ cw_s3b s3b 0 10f
 .ic v(xquantizer.xcore.decision)=0 v(xquantizer.xcore.decision_b)={vdd}
 
 .control
-* one thread a run
+* one thread a run, KLU solver
 set num_threads=1
+option klu
 save i(vsum1) v(iref)
 tran 50p 1.6u
 

@@ -45,8 +45,9 @@ cbit bit 0 20f
 cdec dec 0 10f
 
 .control
-* one thread a run
+* one thread a run, KLU solver
 set num_threads=1
+option klu
 save i(vsum1) i(vsupply) v(iref)
 tran 1n 5u
 meas tran idd_powerdown avg i(vsupply) from=0.3u to=0.8u

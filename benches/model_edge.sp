@@ -2,8 +2,9 @@ Furca DAC edge delay of each edge case about the comparator's reference, for the
 .include $ROOT/benches/edge.inc
 
 .control
-* one thread a run
+* one thread a run, KLU solver
 set num_threads=1
+option klu
 save v(vdd) v(clk) v(s1) v(s1b)
 
 * The ten cases of the edge bench in one run, about the reference instead of the trip point, so that

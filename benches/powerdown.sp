@@ -13,8 +13,9 @@ bclock clock_source 0 v = {vdd} * (v(pulse) * v(run) + v(high))
 venable enable_source 0 pwl(0 0 3.5u 0 3.501u {vdd} 6.1u {vdd} 6.101u 0 10u 0 10.001u {vdd} 13.01u {vdd} 13.011u 0)
 
 .control
-* one thread a run
+* one thread a run, KLU solver
 set num_threads=1
+option klu
 save v(vdd) v(en) i(vsupply)
 tran 1n 20u 0 2n
 meas tran i_no_clock avg i(vsupply) from=2u to=3u

@@ -59,8 +59,9 @@ xoload4 oload ob4 ota_load
 .csparam t_ramp={t_ramp}
 
 .control
-* one thread a run
+* one thread a run, KLU solver
 set num_threads=1
+option klu
 save vcm vcal i(vsupply) i(vreference) i(vometer) i(vramp_off)
 + i(vmeter1) i(vmeter2) i(vmeter3) i(vmeter4)
 + i(vrmeter1) i(vrmeter2) i(vrmeter3) i(vrmeter4)

@@ -8,8 +8,9 @@ vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 62.3n 125n)
 venable enable_source 0 pwl(0 0 500n 0 501n {vdd})
 
 .control
-* one thread a run
+* one thread a run, KLU solver
 set num_threads=1
+option klu
 save v(vdd) v(xfurca.vcm) v(xfurca.y1) v(xfurca.y2) v(xfurca.vcal) v(enable) v(valid) v(strobe) v(t0) v(t1) v(t2) v(t3) i(vsupply)
 + v(force)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12)

@@ -2,9 +2,11 @@
 * a low sN gate steers cell N into outN and a low sNb gate into dump
 
 * reference diode
-* every mirror is built from repeated instances of one unit, because the models scale corner shifts
-* with each instance's total width: 0.2 uA nmos units on iref, 0.1 uA nmos units in the direct path
-* and 0.2 uA pmos units
+* every mirror is built from one unit, because the models scale corner shifts with each finger's width:
+* 0.2 uA nmos units on iref, 0.1 uA nmos units in the direct path and 0.2 uA pmos units
+* The units that set the main DAC's ratio are separate instances, each with its own mismatch draw. The
+* cascodes, the second DAC and the direct DAC are one device with a finger per unit, which simulates
+* faster, and whose mismatch the models scale with the total width as they would the average of the units.
 * lower units long for matching, upper units sixteen times their w/l, so that every lower unit sees the same vds
 * The units on iref are l = 4, not 8. Switching the turnaround on kicks iref through their gates,
 * and with half the length iref recovers within the bias phase, for twice the threshold mismatch.
@@ -15,11 +17,8 @@ xref_lower2 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 a
 xref_lower3 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xref_lower4 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xref_lower5 ref_mid iref ref_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xref_upper1 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref_upper2 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref_upper3 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref_upper4 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref_upper5 iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one device of five fingers, since a cascode sets no current ratio
+xref_upper iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 * 150 kohm at 1 uA, four series segments of the 37.5 kohm unit
 xref_res1 ref_source ref_res1 vss sky130_fd_pr__res_high_po w=1 l=118
 xref_res2 ref_res1 ref_res2 vss sky130_fd_pr__res_high_po w=1 l=118
@@ -50,26 +49,8 @@ xturn_lower17 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=
 xturn_lower18 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xturn_lower19 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xturn_lower20 turn_mid_n iref turn_source_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xturn_upper1 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper2 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper3 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper4 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper5 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper6 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper7 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper8 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper9 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper10 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper11 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper12 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper13 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper14 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper15 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper16 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper17 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper18 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper19 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_upper20 turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one device of twenty fingers, since a cascode sets no current ratio
+xturn_upper turn_sink iref turn_mid_n vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
 * 37.5 kohm, four parallel strings of the reference resistor
 xturn_res_n1_1 turn_source_n turn_res_n1_1 vss sky130_fd_pr__res_high_po w=1 l=118
 xturn_res_n1_2 turn_res_n1_1 turn_res_n1_2 vss sky130_fd_pr__res_high_po w=1 l=118
@@ -90,26 +71,8 @@ xturn_res_n4_4 turn_res_n4_3 vss vss sky130_fd_pr__res_high_po w=1 l=118
 xturn_enable pcas en turn_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 41 kohm, 0.17 V at 4 uA, keeps the turnaround cascode saturated at the fast corner and the nmos turnaround at the slow one
 xturn_res pgate pcas vss sky130_fd_pr__res_high_po w=0.5 l=65
-xturn_cascode1 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode2 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode3 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode4 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode5 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode6 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode7 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode8 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode9 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode10 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode11 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode12 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode13 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode14 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode15 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode16 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode17 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode18 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode19 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xturn_cascode20 pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one device of twenty fingers, since a cascode sets no current ratio
+xturn_cascode pgate pcas turn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
 xturn_diode1 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xturn_diode2 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xturn_diode3 turn_mid pgate turn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -163,11 +126,8 @@ xmain_source2 main_mid pgate main_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 xmain_source3 main_mid pgate main_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmain_source4 main_mid pgate main_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmain_source5 main_mid pgate main_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmain_cascode1 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmain_cascode2 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmain_cascode3 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmain_cascode4 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmain_cascode5 main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one device of five fingers, since a cascode sets no current ratio
+xmain_cascode main_common pcas main_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 * Minimum switches, because the charge that their gates kick into main_common is shared unevenly
 * between out1 and dump at the two edges of a pulse, and that charge goes with the gate area.
 xmain_switch out1 s1 main_common vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -176,34 +136,18 @@ xmain_dump dump s1b main_common vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf
 * dac2 cell, 1.6 uA
 * 156 kohm, narrow, because 10% is enough here
 xdac2_res vdd dac2_source vdd sky130_fd_pr__res_high_po w=0.5 l=245.6
-xdac2_source1 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_source2 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_source3 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_source4 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_source5 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_source6 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_source7 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_source8 dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_cascode1 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_cascode2 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_cascode3 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_cascode4 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_cascode5 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_cascode6 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_cascode7 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_cascode8 dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one device of eight fingers, because 10% is enough here
+xdac2_source dac2_mid pgate dac2_source vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+* one device of eight fingers, since a cascode sets no current ratio
+xdac2_cascode dac2_common pcas dac2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
 xdac2_switch out2 s2 dac2_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac2_dump dump s2b dac2_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dac2 offset sink, 0.8 uA
-xdac2_sink_lower1 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdac2_sink_lower2 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdac2_sink_lower3 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdac2_sink_lower4 dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdac2_sink_upper1 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_sink_upper2 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_sink_upper3 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdac2_sink_upper4 dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one device of four fingers, because 10% is enough here
+xdac2_sink_lower dac2_sink_mid iref dac2_sink_source vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
+* one device of four fingers, since a cascode sets no current ratio
+xdac2_sink_upper dac2_sink_d iref dac2_sink_mid vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 * 187 kohm, narrow, because 10% is enough here
 xdac2_sink_res dac2_sink_source vss vss sky130_fd_pr__res_high_po w=0.5 l=295.2
 xdac2_sink_enable out2 en dac2_sink_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -212,52 +156,24 @@ xdac2_sink_enable out2 en dac2_sink_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=
 * no cascode, so the cell still sources its current with out3 at 1.17 V and vdd at 1.62 V
 * 250 kohm, narrow, because 10% is enough here
 xdirect_res vdd direct_source vdd sky130_fd_pr__res_high_po w=0.5 l=393.8
-xdirect_source1 direct_common pgate direct_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdirect_source2 direct_common pgate direct_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdirect_source3 direct_common pgate direct_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdirect_source4 direct_common pgate direct_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdirect_source5 direct_common pgate direct_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one device of five fingers, because 10% is enough here
+xdirect_source direct_common pgate direct_source vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
 xdirect_switch out3 s3 direct_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdirect_dump dump s3b direct_common vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * direct offset sink, 0.5 uA
 * mirrored from its own undegenerated diode, so that the sink stays saturated with out3 at 0.23 V
 xdirect_feed_res vdd direct_feed_source vdd sky130_fd_pr__res_high_po w=0.5 l=393.8
-xdirect_feed1 direct_ref pgate direct_feed_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdirect_feed2 direct_ref pgate direct_feed_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdirect_feed3 direct_ref pgate direct_feed_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdirect_feed4 direct_ref pgate direct_feed_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdirect_feed5 direct_ref pgate direct_feed_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdirect_ref_lower1 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_ref_lower2 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_ref_lower3 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_ref_lower4 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_ref_lower5 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_ref_lower6 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_ref_lower7 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_ref_lower8 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_ref_lower9 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_ref_lower10 direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_ref_upper1 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_ref_upper2 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_ref_upper3 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_ref_upper4 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_ref_upper5 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_ref_upper6 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_ref_upper7 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_ref_upper8 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_ref_upper9 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_ref_upper10 direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_sink_lower1 direct_sink_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_sink_lower2 direct_sink_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_sink_lower3 direct_sink_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_sink_lower4 direct_sink_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_sink_lower5 direct_sink_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdirect_sink_upper1 direct_sink_d direct_ref direct_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_sink_upper2 direct_sink_d direct_ref direct_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_sink_upper3 direct_sink_d direct_ref direct_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_sink_upper4 direct_sink_d direct_ref direct_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdirect_sink_upper5 direct_sink_d direct_ref direct_sink_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one device of five fingers, because 10% is enough here
+xdirect_feed direct_ref pgate direct_feed_source vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+* one device of ten fingers, because 10% is enough here
+xdirect_ref_lower direct_ref_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8
+* one device of ten fingers, since a cascode sets no current ratio
+xdirect_ref_upper direct_ref direct_ref direct_ref_mid vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+* one device of five fingers, because 10% is enough here
+xdirect_sink_lower direct_sink_mid direct_ref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
+* one device of five fingers, since a cascode sets no current ratio
+xdirect_sink_upper direct_sink_d direct_ref direct_sink_mid vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
 xdirect_sink_enable out3 en direct_sink_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

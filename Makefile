@@ -8,7 +8,7 @@ RTL := rtl/furca_ctrl.sv rtl/furca_sinc2.sv rtl/furca_logic.sv rtl/furca_cosim.s
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/furca_core.gds
 
-.PHONY: all logic logic-bench layout core png sim wake model model-transfer calibration sine crossings test signoff flow datasheet wake_plot model_plots clean
+.PHONY: all logic logic-bench layout core edge-convergence png sim wake model model-transfer calibration sine crossings test signoff flow datasheet wake_plot model_plots clean
 
 all: logic
 
@@ -33,6 +33,24 @@ $(LAYOUT): layout/furca_core.tcl
 
 core: layout
 	$(SIGNOFF) run signoff/furca_core.toml
+
+# The edge bench at each corner, then its trip search again at half the step and with reltol 1e-5, to
+# show that the hysteresis figure has converged. About half an hour of three cores, outside CI.
+EDGE_CORNERS := tt slow fast
+edge-convergence: $(foreach corner,$(EDGE_CORNERS),build/convergence/$(corner).txt)
+	@cat $^
+
+# signoff sim fails on a missed row, which must not stop the finer search; a run that printed no
+# figure still fails in convergence.tcl
+build/convergence/%.txt: $(LAYOUT)
+	-$(SIGNOFF) sim signoff/furca_core.toml edge --corner $* --out build/convergence/$* -j 1
+	mkdir -p build/convergence/$*/fine
+	cp build/convergence/$*/spice/.spiceinit build/convergence/$*/spec/edge/$*/cells.spice build/convergence/$*/fine/
+	sed -e 's/^tran 50p 540n$$/tran 25p 540n/' -e 's/^\.option seed=1/.option reltol=1e-5 seed=1/' \
+		-e '/^echo "offset_uv = /a quit 0' build/convergence/$*/spec/edge/$*/run.sp > build/convergence/$*/fine/run.sp
+	test $$(grep -c -e '^tran 25p 540n$$' -e '^\.option reltol=1e-5' -e '^quit 0$$' build/convergence/$*/fine/run.sp) -eq 3
+	cd build/convergence/$*/fine && ngspice -b run.sp > run.log 2>&1
+	tclsh scripts/convergence.tcl $* build/convergence/$*/spec/edge/$*/run.log build/convergence/$*/fine/run.log > $@
 
 png: layout
 	klayout -zz -r scripts/layout_png.py

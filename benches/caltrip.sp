@@ -43,11 +43,12 @@ cs3 s3 0 10f
 cs3b s3b 0 10f
 cbit bit 0 20f
 cdec dec 0 10f
+* KLU as a card, because the control block's option is lost at each reset
+.option klu
 
 .control
-* one thread a run, KLU solver
+* one thread a run
 set num_threads=1
-option klu
 save v(xquantizer.xcore.decision) v(vcal) v(vcm) v(vdd)
 
 * bisection of y1 over 0.305 V +-32 mV to 0.25 mV, after two decisions at the same level; a decision

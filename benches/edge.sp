@@ -1,10 +1,12 @@
 Furca comparator core and DAC edge timing across inputs
 .include $ROOT/benches/edge.inc
+* KLU as a card, because the control block's option is lost at each reset
+.option klu
 
 .control
 * one thread a run
 set num_threads=1
-save v(vdd) v(clk) v(s1) v(s1b) v(xquantizer.xcore.decision) v(xquantizer.xcore.decision_b) v(xquantizer.gclk) v(xquantizer.gclk_b)
+save v(vdd) v(clk) v(s1) v(s1b) v(xquantizer.xcore.out_p) v(xquantizer.xcore.out_n) v(xquantizer.xcore.decision) v(xquantizer.xcore.decision_b) v(xquantizer.gclk) v(xquantizer.gclk_b)
 
 * trip point after a 100 mV decision of each sign, by bisection over +-2.048 mV to 1 uV in the first
 * four periods, where a decision of 1 means the input lies below the trip point
@@ -152,10 +154,10 @@ let asymmetry_ps = 1e12*abs(rise_sum/rise_count - fall_sum/fall_count)
 * comparator decision time at 10 uV, from the rising clock edge
 meas tran edge1 when v(clk)=$&half rise=4
 meas tran edge2 when v(clk)=$&half rise=6
-meas tran regen1 when v(xquantizer.xcore.decision)=$&half td=$&edge1 cross=1
-meas tran regen2 when v(xquantizer.xcore.decision_b)=$&half td=$&edge2 cross=1
-let t_regen_10uv_ps = 1e12*max(regen1 - edge1, regen2 - edge2)
-let regen_resolved = t_regen_10uv_ps lt 62500
+meas tran decided1 when v(xquantizer.xcore.decision)=$&half td=$&edge1 cross=1
+meas tran decided2 when v(xquantizer.xcore.decision_b)=$&half td=$&edge2 cross=1
+let decision_ns = 1e9*max(decided1 - edge1, decided2 - edge2)
+let decision_resolved = decision_ns lt 62.5
 
 * hold race at 100 mV, the latches count as closed once gclk is high and gclk_b low
 meas tran edge9 when v(clk)=$&half rise=20
@@ -170,6 +172,15 @@ let margin9 = change9 - max(shut9, shut9b)
 let margin10 = change10 - max(shut10, shut10b)
 let hold_margin_ps = 1e12*min(margin9, margin10)
 
+* regeneration time constant of the two 10 uV decisions, in the next control block
+let regeneration_wanted = decision_resolved
+let regeneration_signal = abs(v(xquantizer.xcore.out_p) - v(xquantizer.xcore.out_n))
+let regeneration_first = edge1
+let regeneration_second = edge2
+.endc
+.include $ROOT/benches/regeneration.inc
+
+.control
 * the spread stands for 10 uV to 100 mV only when every case resolved
 if unresolved_cases eq 0
   echo "spread_ps = $&spread_ps"
@@ -177,8 +188,9 @@ end
 echo "asymmetry_ps = $&asymmetry_ps"
 echo "unresolved_cases = $&unresolved_cases"
 * printed only when both 10 uV decisions came at their own edge
-if regen_resolved
-  echo "t_regen_10uv_ps = $&t_regen_10uv_ps"
+if decision_resolved
+  echo "decision_ns = $&decision_ns"
+  echo "regeneration_ns = $&regeneration_ns"
 end
 echo "hold_margin_ps = $&hold_margin_ps"
 .endc

@@ -1,10 +1,11 @@
 Furca DAC edge delay of each edge case about the comparator's reference, for the model
 .include $ROOT/benches/edge.inc
+* KLU as a card, because the control block's option is lost at each reset
+.option klu
 
 .control
-* one thread a run, KLU solver
+* one thread a run
 set num_threads=1
-option klu
 save v(vdd) v(clk) v(s1) v(s1b)
 
 * The ten cases of the edge bench in one run, about the reference instead of the trip point, so that

@@ -69,13 +69,14 @@ cw_gclk_b gclk_b vss 10f
 
 * comparator clock
 * Four inverters and a nand after gclk, so that the retiming latches close before the comparator
-* starts. The long third one adds delay, in which the kick of the closing latches decays on out_p and
-* out_n, and the short fourth keeps the nand's edge sharp. With only two short inverters the drawn
-* core kept 10 uV of hysteresis at tt, and with long last inverters the slow edge raised it at slow.
+* starts. The longer second and the long third add delay, in which the kick of the closing latches
+* decays on result and result_b, whose wiring couples to the strongarm's halves unequally, and the
+* short fourth keeps the nand's edge sharp. The drawn core's hysteresis depends on this delay and not
+* monotonically: with the second at L = 0.15 um it kept 6 uV at fast, and at L = 1 um 17 uV at slow.
 xcomp_delay_inv1_p comp_delay1 gclk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp_delay_inv1_n comp_delay1 gclk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcomp_delay_inv2_p comp_delay2 comp_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcomp_delay_inv2_n comp_delay2 comp_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcomp_delay_inv2_p comp_delay2 comp_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcomp_delay_inv2_n comp_delay2 comp_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcomp_delay_inv3_p comp_delay3 comp_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcomp_delay_inv3_n comp_delay3 comp_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcomp_delay_inv4_p comp_delay4 comp_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

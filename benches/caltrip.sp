@@ -43,6 +43,8 @@ cs3 s3 0 10f
 cs3b s3b 0 10f
 cbit bit 0 20f
 cdec dec 0 10f
+* KLU as a card, because the control block's option is lost at each reset
+.option klu
 
 .control
 * one thread a run

@@ -1,5 +1,7 @@
 Furca DAC edge delay of each edge case about the comparator's reference, for the model
 .include $ROOT/benches/edge.inc
+* KLU as a card, because the control block's option is lost at each reset
+.option klu
 
 .control
 * one thread a run

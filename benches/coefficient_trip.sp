@@ -31,10 +31,12 @@ rt3 t3_source t3 50
 .param test=0.305
 vy1 xfurca.y1 0 {test}
 
+* KLU as a card, because the control block's option is lost at each reset
+.option klu
+
 .control
-* one thread a run, KLU solver
+* one thread a run
 set num_threads=1
-option klu
 save v(xfurca.xquantizer.xcore.decision) v(xfurca.vcal) v(vdd)
 
 * bisection of y1 over 0.305 V +-32 mV to 0.25 mV, after two decisions at the same level; a decision

@@ -35,7 +35,7 @@ core: layout
 	$(SIGNOFF) run signoff/furca_core.toml
 
 # The edge bench at each corner, then its trip search again at half the step and with reltol 1e-5, to
-# show that the hysteresis figure has converged. About half an hour of three cores, outside CI.
+# show that the hysteresis figure has converged. Outside CI, since it takes about 40 minutes of three cores.
 EDGE_CORNERS := tt slow fast
 edge-convergence: $(foreach corner,$(EDGE_CORNERS),build/convergence/$(corner).txt)
 	@cat $^

@@ -166,10 +166,9 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - set_b and reset_b drive the bottom of each NAND stack, the comparator clock starts about half a
        nanosecond later, and the edge bench applies its inputs about the trip point that it finds by
        bisection in the same run. spread_ps is printed only when all ten cases resolve.
-     - ``edge`` (dac_edge, edge_resolved and comparator_hysteresis) in both configurations, on the
-       extracted core. At slow the extracted core keeps 24 uV and misses the three rows, which stand in
-       ``signoff/pending``. The memory comes from the StrongARM's slow regeneration at ss and -20 C
-       (``doc/failures.md``).
+     - ``edge`` (dac_edge_extracted, edge_resolved and comparator_hysteresis) in the drawn core's
+       configuration, on the extracted core. The slow corner's memory, which came from the
+       StrongARM's slow regeneration at ss and -20 C, is row 25.
    * - 20
      - DAC settling margin
      - The main DAC settled to 0.2% in 1.9 us at slow against the 2 us bias phase, on the nominal
@@ -209,3 +208,46 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
        carry the measured per-pulse and per-one charges.
      - ``dacq`` (dac_pulse), ``model`` with the measured charges, and the long transistor sine run
        (``make sine``, doc/sine.md), which gives a third harmonic of -87.3 dBc and 75.66 dB at tt.
+   * - 25
+     - StrongARM latch below threshold at slow
+     - At ss, 1.62 V and -20 C with the inputs at 0.7 V the outputs rested near 0.69 V with 0.24 uA a
+       side, where the regular-VT cross-coupled pfets (Vsg 0.93 V against 1.01 V) and nfets conduct
+       below threshold. The latch regenerated with a time constant of 1.8 to 2.7 ns, the drawn core kept
+       24 uV of memory, and 2 of the 10 edge cases did not resolve.
+     - blocks dac_edge_extracted at slow
+     - Cross-coupled pfets as pfet_01v8_lvt, w = 2 and l = 0.35 um, in the netlist and the layout
+       script. The fast corner then kept 6 uV, from the kick of the closing logic and balance latches on
+       result and result_b, whose wiring couples unequally to the StrongARM's halves. The comparator
+       clock's second inverter is now L = 0.5 um, so that the kick decays before the evaluation.
+     - ``edge`` on the extracted core (comparator_hysteresis, edge_resolved, dac_edge_extracted), which
+       also prints the decision time at 10 uV and the regeneration time constant (7.8 ns and 0.25 ns
+       at slow).
+   * - 26
+     - CI's savings do not reach the budget
+     - Running the edge bench once and merging DAC units brought 231 CPU minutes to about 184, which
+       needs at least 92 minutes on two cores, before the model's records and the agreement's new runs.
+     - blocks the two-core CI
+     - KLU in every transient deck, as a netlist card in the decks that reset. The edge bench in the
+       drawn core's configuration only. One device of several fingers for the DAC's cascodes, its second
+       DAC and its direct DAC with the sink. A table of measured CPU per bench in the README.
+     - The clean-clone run of ``.ci/run`` under ``taskset -c 0,1`` with its printed CPU time, and
+       ci_cpu_budget in ``signoff/pending`` while it exceeds 150 minutes.
+   * - 27
+     - The k1 budget does not close at 3 sigma
+     - Over 30 samples the k1 error after trim had a mean of +0.40% and a sigma of 1.63%, 5.3% at mean
+       plus 3 sigma against 5%, and a threshold error of about 5.8 mV (1 sigma) against the 2.7 mV
+       budgeted.
+     - a yield loss that CI's five samples do not show
+     - The coefficient bench measures the calibration threshold's terms per sample (OTA1's offset, the
+       reset's charge, the tap error and the comparator's trip offset), and the budget is restated from
+       them in doc/calibration.md.
+     - ``make calibration`` on the changed core, recorded in doc/calibration.md.
+   * - 28
+     - Hysteresis row inside the bench's numerical spread
+     - The trip search gave 5 to 10 uV at fast from run to run, and 21 against 25 uV at slow between
+       reltol 1e-5 and the default, so the 5 uV row could flip on an unrelated change.
+     - makes comparator_hysteresis unreliable
+     - ``make edge-convergence`` runs the edge bench at each corner and its trip search again at half
+       the step with reltol 1e-5, and needs the two figures within 1 uV.
+     - ``make edge-convergence`` on commit 2753232: 0 and 0 uV at tt, 1 and 1 uV at slow, 3 and 3 uV at
+       fast, at the bench's step and at half of it.

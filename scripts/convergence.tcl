@@ -1,16 +1,12 @@
 source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] tables.tcl]
 
 namespace eval convergence {
     variable agreement_uv 1.0
 }
 
 proc convergence::hysteresis_uv {path} {
-    if {![file exists $path]} {
-        error "no log $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [tables::read_file $path]
     ngspice::check $text [file tail $path]
     return [ngspice::figure [ngspice::values $text] hysteresis_uv]
 }

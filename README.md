@@ -242,8 +242,8 @@ the stack. The extracted capacitances of the pairs of the StrongARM and the SR l
 0.1 fF. Those of the later pairs agree within 0.6 fF, because the mode nets (cal, calb, force and
 force_b) are not mirrored.
 
-The figures below come from `signoff run signoff/furca_core.toml` in the same `.ci/run`, on the
-extracted core with furca_front and furca_dac as schematics.
+The figures below come from `signoff run signoff/furca_core.toml` in the clean-clone `.ci/run` at
+bf60a3c, on the extracted core with furca_front and furca_dac as schematics.
 
 | Check | Result |
 |---|---|
@@ -253,16 +253,25 @@ extracted core with furca_front and furca_dac as schematics.
 | LVS, Magic and Netgen | 120 devices and 17 ports match |
 | planted layout fault (an inp finger drawn over an inn finger) | caught by LVS |
 
+The comparator figures come from `make edge-convergence` on commit 2753232, which runs `signoff sim
+signoff/furca_core.toml edge` at each corner on the extracted core and then the bench's trip search
+again at half its 50 ps step with reltol 1e-5.
+
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| DAC edge movement (spread_ps) | 0.3 ps | not printed (missed) | 0.4 ps | 20 ps |
-| rising against falling edge (asymmetry_ps) | 2.04 ps | 7.0 ps | 1.1 ps | 20 ps |
-| edge cases that do not resolve, of 10 | 0 | 2 (missed) | 0 | 0 |
-| hysteresis | 2 uV | 24 uV (missed) | 5 uV | 5 uV |
-| offset of the trip point (reported) | 314 uV | 148 uV | 638 uV | none |
+| DAC edge movement (spread_ps) | 0.3 ps | 0.5 ps | 0.4 ps | 20 ps |
+| rising against falling edge (asymmetry_ps) | 2.04 ps | 7.02 ps | 1.1 ps | 20 ps |
+| edge cases that do not resolve, of 10 | 0 | 0 | 0 | 0 |
+| hysteresis | 0 uV | 1 uV | 3 uV | 5 uV |
+| hysteresis at half the step with reltol 1e-5 | 0 uV | 1 uV | 3 uV | within 1 uV of the above |
+| offset of the trip point (reported) | 521.5 uV | 214 uV | 1047 uV | none |
+| decision time at 10 uV from the rising clock edge (decision_ns) | 3.60 ns | 7.82 ns | 2.78 ns | none |
+| regeneration time constant at the trip point (regeneration_ns) | 0.106 ns | 0.253 ns | 0.081 ns | none |
 
-The two cases that do not resolve at slow are the 10 uV inputs, which the 24 uV of hysteresis there
-keeps on the side of the last decision. Mismatch was not simulated on the extracted core.
+The regeneration time constant is the time that |out_p - out_n| takes to grow from 10 mV to 100 mV,
+divided by ln 10, the slower of the two 10 uV decisions. The bench checks that the growth is
+exponential, so that the two halves of that interval agree within 25%. Mismatch was not simulated on
+the extracted core.
 
 Device sizes are kept in one table at the top of the script, in the netlist's terms (total w, l, nf),
 and a finger of a multi-finger device is drawn as its own device. A change of w needs only that
@@ -297,6 +306,7 @@ Run the tests of the project's own measurement scripts:
 | `make logic-bench` | the logic bench around the model, the reset test and the lint of the RTL (bench `logic`, doc/logic.md) |
 | `make layout` | draws the comparator core in Magic (`build/layout/furca_core.gds`) |
 | `make core` | the layout, then `signoff run signoff/furca_core.toml`: DRC, LVS, extraction and the edge bench on the extracted core |
+| `make edge-convergence` | the edge bench at every corner and its trip search at half the step with reltol 1e-5, which took 37 minutes of three cores on a loaded machine |
 | `make png` | the picture of the layout in `doc/furca_core_layout.png` |
 | `make sim` | the whole modulator on transistors, converting 125 nA and 875 nA (bench `transfer`) |
 | `make wake` | pulses enable and converts 500 nA to the first word (bench `wake`) |

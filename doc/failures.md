@@ -151,9 +151,47 @@ differences that the last decision leaves anywhere then set the outcome.
 | cross-coupled nfets as nfet_01v8_lvt, w = 1, 2, 3 and 4 um | 12, 8, 6 and 5 uV |
 
 No single coupling path carries the memory, so no wiring change can remove it. A stronger
-regeneration at slow does, and the lvt cross-coupled pair is the direction for the next drawn core,
-but at 5 uV for four times the width, before the extra wiring of wider fingers, it leaves no margin
-against the 5 uV limit and was not drawn. The row stays missed at slow.
+regeneration at slow does. Lvt cross-coupled nfets gave 5 uV only at four times the width, so the
+cross-coupled pfets, which sat below threshold (Vsg 0.93 V against 1.01 V), are drawn as
+pfet_01v8_lvt at w = 2 and l = 0.35 um instead. The edge bench on the extracted core then gives
+1 uV of hysteresis at slow with every case resolved, 0.5 ps of spread and a regeneration time constant
+of 0.25 ns (`make edge-convergence` on commit 2753232).
+
+**Hysteresis at fast traced to the wiring of result and result_b.** With the lvt cross-coupled
+pfets drawn, the edge bench on the extracted core gave 6 uV of hysteresis at fast against 5 uV. The
+input nodes settle within 0.1 uV before each evaluation, and the StrongARM regenerates with a time
+constant of 81 ps, so the memory is neither the input source nor slow regeneration. The search part
+of the deck was run at fast on edited copies of the extracted netlist from `signoff sim
+signoff/furca_core.toml edge --corner fast` (6 uV unedited, one ngspice thread).
+
+| Edited copy of the extracted core at fast | Hysteresis | Trip point |
+|---|---|---|
+| none | 6 uV | 1048.5 uV |
+| capacitors from the StrongARM's nodes to the SR latch and its buffers removed | 0 uV | 853.5 uV |
+| only those to decision and decision_b removed | 7 uV | 966 uV |
+| only those to set_b and reset_b removed | 5 uV | 1002 uV |
+| only those to result and result_b removed | 1 uV | 1006 uV |
+| cross-coupled nfets as nfet_01v8_lvt | 9 uV | 1072 uV |
+| second inverter of the comparator clock at L = 1 um, as the third | 1 uV | 1064 uV |
+| first and second inverters at L = 1 um | 3 uV | 1047 uV |
+
+result and result_b each couple more to the StrongARM half on their own side (0.091 against 0.073 fF
+to the outputs, 0.045 fF to one drain only). The logic and balance latches that they feed close at
+the same edge that starts the comparator, and their kick leaves the high one of the pair about 2 mV
+above vdd and decaying through the evaluation, while the low one moves less. Which of the two is high
+is the last decision, so the StrongARM sees a differential kick that follows it. The comparator
+clock's second inverter is now L = 0.5 um, which starts the evaluation later, after more of the kick
+has decayed, and the short fourth inverter keeps the edge sharp. The delay must stay short of
+what the slow corner tolerates. With the second inverter at L = 1 um, `signoff run
+signoff/furca_core.toml` gave 1 uV at fast and tt but 17 uV at slow, where the evaluation then starts
+while the kick swings back through vdd, and with the first and second long an edited copy gave 69 uV at
+slow. At L = 0.5 um the edge bench gives 0 uV at tt, 1 uV at slow and 3 uV at fast (`make
+edge-convergence` on commit 2753232). Inverters twice as wide on result and result_b, tried only in an
+edited copy and not drawn, gave 1 uV at slow and 2 uV at fast with the first comparator clock.
+
+**KLU dropped at each reset.** ngspice's `option klu` in a control block holds only until the next
+`reset`, so the edge, caltrip and model edge decks, which reset between runs, went on with the
+default solver. They set it with an `.option klu` card in the netlist, which a reset keeps.
 
 **A coarser trip search moved the trip point.** The edge bench's trip search at a maximum step of
 100 ps instead of 50 ps took a third less time, but at fast it found the trip point at 598.5 uV

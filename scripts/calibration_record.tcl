@@ -5,6 +5,7 @@ namespace eval calibration {
     variable threshold_mv 395.0
     variable bank_step 0.024
     variable limit_pct 5.0
+    variable offset_budget_mv 2.7
     variable terms {ota_offset_mv injection_mv tap_error_mv trip_offset_mv step_shift_mv}
     variable term_titles {
         ota_offset_mv "OTA1 offset"
@@ -150,6 +151,7 @@ proc calibration::record {folder count} {
 
 proc calibration::markdown {samples statistics source} {
     variable threshold_mv
+    variable offset_budget_mv
     variable bank_step
     variable limit_pct
     variable terms
@@ -176,7 +178,7 @@ proc calibration::markdown {samples statistics source} {
         }
     }
     lappend lines ""
-    lappend lines [format "Over the %d samples the k1 error after trim has a mean of %+.2f%% and a sample standard deviation of %.2f%%, so the mean and three standard deviations reach %.2f%%, and the largest is %.2f%% against the specification's %g%%." \
+    lappend lines [format "Over the %d samples the k1 error after trim has a mean of %+.2f%% and a sample standard deviation of %.2f%%, so the mean and three standard deviations reach %.3f%%, and the largest is %.2f%% against the specification's %g%%." \
         $count $mean $sigma $reach $worst $limit_pct]
     lappend lines ""
     lappend lines [format "The code that a sample's calibration chose bounds its threshold error. The search keeps that code only if 8 k1 there reaches 0.395 V plus the threshold error of the step that tests it, and rejects the next code up only if 8 k1 there falls short of its own. The next code's k1 comes from k1 at the chosen code and the bank's nominal step of %.1f%% of C1 at code 7. Both bounds hold in %d of the %d samples." \
@@ -199,18 +201,18 @@ proc calibration::markdown {samples statistics source} {
     set rss [calibration::root_sum_square $budget]
     set rounding [expr {100.0 * $bank_step / sqrt(12.0)}]
     set implied [expr {$sigma > $rounding ? sqrt($sigma ** 2 - $rounding ** 2) * $threshold_mv / 100.0 : 0.0}]
-    lappend lines [format "The terms' sigmas add in root-sum-square to %.2f mV, against %.2f mV for the sigma of the later steps' threshold error over the same samples, and the difference is the terms' correlation. The architecture's budget for k1 after trim gives the comparator and OTA offsets 8 mV at three sigma, or 2.7 mV at one. Without the rounding's %.2f%%, a uniform error over one step of the bank, the sigma of the k1 error implies %.1f mV of threshold error, since 1 mV on 0.395 V moves k1 by 0.25%%." \
-        $rss $sum_sigma $rounding $implied]
+    lappend lines [format "The terms' sigmas add in root-sum-square to %.2f mV, against %.2f mV for the sigma of the later steps' threshold error over the same samples, and the difference is the terms' correlation. The architecture's budget for k1 after trim gives the comparator and OTA offsets %.1f mV at one sigma. Without the rounding's %.2f%%, a uniform error over one step of the bank, the sigma of the k1 error implies %.1f mV of threshold error, since 1 mV on 0.395 V moves k1 by 0.25%%." \
+        $rss $sum_sigma $offset_budget_mv $rounding $implied]
     lappend lines ""
     set largest [calibration::largest $budget]
     set largest_title [string map {", subtracted" ""} [dict get $term_titles $largest]]
     set largest_sigma [lindex [dict get $budget $largest] 1]
     if {$reach > $limit_pct} {
-        lappend lines [format "The mean and three standard deviations of the k1 error reach %.2f%%, over the %g%% limit. The largest term is the %s with a sigma of %.2f mV, and it is the design item that the calibration's threshold waits on." \
+        lappend lines [format "The mean and three standard deviations of the k1 error reach %.3f%%, over the %g%% limit. The largest term is the %s with a sigma of %.2f mV, so it is the design item for the calibration's threshold." \
             $reach $limit_pct $largest_title $largest_sigma]
     } else {
-        lappend lines [format "The mean and three standard deviations of the k1 error reach %.2f%%, within the %g%% limit. The largest term is the %s with a sigma of %.2f mV." \
-            $reach $limit_pct $largest_title $largest_sigma]
+        lappend lines [format "The mean and three standard deviations of the k1 error reach %.3f%%, which leaves %.3f%% to the %g%% limit. The largest term is the %s with a sigma of %.2f mV, %.1f times the one-sigma budget, so any margin would come from it." \
+            $reach [expr {$limit_pct - $reach}] $limit_pct $largest_title $largest_sigma [expr {$largest_sigma / $offset_budget_mv}]]
     }
     return "[join $lines "\n"]\n"
 }

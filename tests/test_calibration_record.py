@@ -65,8 +65,8 @@ def test_markdown_gives_the_budget(run_tcl, tmp_path):
     assert "| OTA1 offset | +2.00 | 14.80 |" in text
     assert "| trip offset, subtracted | +0.33 | 2.31 |" in text
     assert "| threshold error, later steps | +4.67 | 21.73 |" in text
-    assert "reach 16.06%, over the 5% limit" in text
-    assert "The largest term is the OTA1 offset with a sigma of 14.80 mV" in text
+    assert "reach 16.061%, over the 5% limit" in text
+    assert "The largest term is the OTA1 offset with a sigma of 14.80 mV, so it is the design item" in text
 
 
 def budget(ota, trip):
@@ -132,3 +132,10 @@ def test_missing_sample_fails(run_tcl):
 def test_wrong_arguments_fail(run_tcl, tmp_path):
     assert fails(run_tcl, f"calibration::main [list {CASES / 'good'} three x {tmp_path / 'out.md'}]")
     assert fails(run_tcl, f"calibration::main [list {CASES / 'good'}]")
+
+
+def test_markdown_within_the_limit_names_no_design_item(run_tcl):
+    samples = f"[lindex [calibration::record {CASES / 'good'} 3] 0]"
+    text = value(run_tcl, f"calibration::markdown {samples} {{0.5 1.0 2.0}} {{a test run}}")
+    assert "reach 3.500%, which leaves 1.500% to the 5% limit" in text
+    assert "design item" not in text

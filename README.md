@@ -117,12 +117,13 @@ not built yet.
 
 ## Calibration over mismatch
 
-`make calibration` runs the coefficient bench on 30 fixed-seed mismatch samples at tt and writes
-doc/calibration.md. In that record the calibration lands on codes 5 to 9, the k1 error after trim has
-a mean of +0.40% and a sample standard deviation of 1.63%, and the largest is 3.49%. It was run before
-the comparator clock took its last delay stage (see doc/failures.md), which moves the StrongARM's start
-by a fraction of a nanosecond. The calibration trip bench (caltrip) measures the comparator's own
-offset in the calibration configuration, y1 against the divider's vcal tap.
+`make calibration` runs the coefficient bench with its threshold terms on 30 fixed-seed mismatch
+samples at tt and writes doc/calibration.md. In the record on the core with the longer comparator
+clock, the k1 error after trim has a mean of +0.64% and a sample standard deviation of 1.45%, so the
+mean and three standard deviations reach 4.995% against 5%, and the largest is 4.14%. OTA1's offset,
+4.83 mV at one sigma, is the largest term of the calibration threshold's 5.2 mV against the 2.7 mV
+that the plan budgets. The calibration trip bench (caltrip) measures the comparator's own offset in
+the calibration configuration, y1 against the divider's vcal tap.
 
 ## Real-number model and agreement
 
@@ -325,12 +326,33 @@ Run the tests of the project's own measurement scripts:
 
 CI runs `.ci/run`, which installs what it needs, builds the logic and the layout, runs `make test` and
 `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with its own CPU
-time. The clean-clone run at bf60a3c, alone on eight cores, took 276.8 CPU minutes, because ngspice ran
-two threads a run. Every deck now asks for one thread. The clean-clone run at 6e6a311 gave the same
-106 figures in 231.2 CPU minutes (46 minutes on eight cores), which is still over the budget of 200
-and stands in `signoff/pending`. Both configurations ended SIGNOFF OPEN in both runs, with every
-failing row listed in `signoff/pending`. Neither the
-crossings nor the 30-sample calibration runs in CI.
+time. Neither the crossings nor the 30-sample calibration runs in CI.
+
+The clean-clone run at 7bc785c under `taskset -c 0,1` took 14.4 CPU minutes for its first wake run
+while the calibration record ran on other cores, which puts the whole run near 170 minutes, so it was
+stopped after 17 minutes. The same clone then ran on cores 0 to 5 beside the calibration record. Its
+`signoff run signoff/furca.toml` ended SIGNOFF FAIL. The model bench at slow and the powerdown bench at
+fast ran past their time-outs of 15 and 5 minutes, which are now 30 and 15 minutes and were not run
+again, and agree_swing read 12.19% at slow against 10%. The table sums the CPU time of each bench's
+ngspice runs that finished in that run, and each run took about twice what it takes on an idle machine.
+
+| Bench | Runs | CPU minutes | Longest run |
+|---|---|---|---|
+| wake | 8 | 125.7 | 17.7 |
+| agree | 3 | 70.9 | 24.4 |
+| coefficient | 8 | 56.3 | 7.2 |
+| caltrip | 8 | 28.1 | 3.9 |
+| transfer | 1 | 26.5 | 26.5 |
+| model | 1 of 3 | 12.6 | 12.6 |
+| powerdown | 2 of 3 | 9.1 | 4.6 |
+| dacq | 3 | 8.9 | 3.4 |
+| dacsettle | 8 | 6.0 | 1.0 |
+| stb1, stb2, stb3, resonance, startup, noise | 18 | 0.7 | 0.1 |
+| total of furca.toml's benches | | 355.3 | |
+
+The edge bench adds three runs of about 17 CPU minutes on the extracted core. The model's records and
+the agreement's loop-filter runs, at most 8 and 12 minutes a run, would come on top, so the budget of
+150 CPU minutes is not met and stands in `signoff/pending`.
 
 ## Layout of the repository
 

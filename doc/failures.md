@@ -392,3 +392,11 @@ word at tt as 1 ns (wake, and transfer at 125 and 875 nA) in three quarters of t
 ripple reads 0.52 instead of 0.59 mV because the peaks are sampled more coarsely. The wake and transfer
 decks take 2 ns, and the calibration and ramp decks of the coefficient bench, which measure k1 to a
 tenth of a percent, keep 1 ns.
+
+**CI beyond two cores.** The clean-clone `.ci/run` at 7bc785c under `taskset -c 0,1` took 14.4 CPU
+minutes for the wake run at tt while three calibration runs used other cores, about twice its time on
+an idle machine, so the whole run would have taken near 170 minutes and was stopped. On cores 0 to 5
+the wake runs took 14 to 18 CPU minutes each, the model bench at slow and the powerdown bench at fast
+ran past their time-outs, and the benches' finished ngspice runs added up to 355 CPU minutes. The
+whole-modulator transients of wake, agree and transfer take most of it. The time-outs of the model
+and powerdown benches are now 30 and 15 minutes, and no saving reached the budget.

@@ -330,8 +330,9 @@ time. Neither the crossings nor the 30-sample calibration runs in CI.
 
 The clean-clone run at 7bc785c under `taskset -c 0,1` took 14.4 CPU minutes for its first wake run
 while the calibration record ran on other cores, which puts the whole run near 170 minutes, so it was
-stopped after 17 minutes. The same clone then ran on cores 0 to 5 beside the calibration record. Its
-`signoff run signoff/furca.toml` ended SIGNOFF FAIL. The model bench at slow and the powerdown bench at
+stopped after 17 minutes. The same clone then ran on cores 0 to 5 beside the calibration record, in
+80.5 minutes and 392.1 CPU minutes as .ci/run printed them. `signoff run signoff/furca_core.toml` ended
+SIGNOFF PASS there, and `signoff run signoff/furca.toml` ended SIGNOFF FAIL. The model bench at slow and the powerdown bench at
 fast ran past their time-outs of 15 and 5 minutes, which are now 30 and 15 minutes and were not run
 again, and agree_swing read 12.19% at slow against 10%. The table sums the CPU time of each bench's
 ngspice runs that finished in that run, and each run took about twice what it takes on an idle machine.

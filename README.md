@@ -73,7 +73,7 @@ the worst figure, where it occurred, the limit and the margin to it.
 | the same over mismatch | coefficient | extracted core | 2.28% | tt, sample 5 | 5% | 2.72% |
 | k1 at code 7, error (reported) | coefficient | extracted core | 13.9% | fast | none | |
 | T/(R2 C2) after trim, error (reported) | coefficient | extracted core | 9.8% | slow and fast | none | |
-| DAC edge movement, 10 uV to 100 mV | edge | extracted core | not printed (missed) | slow | 20 ps | |
+| DAC edge movement, 10 uV to 100 mV (`make edge-convergence` on 2753232) | edge | extracted core | 0.5 ps | slow | 20 ps | 19.5 ps |
 | active power | wake | extracted core | 0.85 mW | tt | 1.6 mW | 0.75 mW |
 | power-down current, clock running, 85 C | powerdown | extracted core | 0.020 uA | fast | 2 uA | 1.98 uA |
 | integrator 1 phase margin | stb1 | schematic | 65.5 deg | fast | 55 deg | 10.5 deg |
@@ -82,8 +82,7 @@ the worst figure, where it occurred, the limit and the margin to it.
 | bias start-up | startup | schematic | 0.17 us | slow | 2 us | 1.83 us |
 | input-referred noise, estimated from .noise (stretch) | noise | schematic | 0.65 pA/rtHz | fast | 1 pA/rtHz | 0.35 pA/rtHz |
 
-At slow the DAC edge row prints no spread, because two of its ten cases do not resolve there (see
-below). At tt and fast every case resolves and the edge moves 0.3 ps and 0.4 ps. The direct path's
+The edge rows now come from the drawn core's configuration (see Comparator core layout). The direct path's
 coefficient c is 1.10 at slow, 1.00 at tt and 0.90 at fast, and the peak of the two integrators with
 the resonator closed lies at 29.4 kHz at slow, 35.7 kHz at tt and 44.4 kHz at fast.
 
@@ -96,9 +95,9 @@ The project adds rows of its own for the cases of its design review.
 | power-down current, clock stopped low, 85 C | powerdown | extracted core | 0.021 uA | fast | 2 uA | 1.98 uA |
 | DAC charge per one, isolated against a run (dac_pattern) | dacq | extracted core | 13.5 ps | slow | 20 ps | 6.5 ps |
 | DAC charge per pulse of ones (dac_pulse) | dacq | extracted core | -27.0 ps (missed) | slow | -10 to 10 ps | |
-| DAC edge, rising against falling | edge | extracted core | 7.0 ps | slow | 20 ps | 13.0 ps |
-| edge cases that do not resolve, of 10 | edge | extracted core | 2 (missed) | slow | 0 | |
-| comparator hysteresis | edge | extracted core | 24 uV (missed) | slow | 5 uV | |
+| DAC edge, rising against falling (`make edge-convergence` on 2753232) | edge | extracted core | 7.02 ps | slow | 20 ps | 12.98 ps |
+| edge cases that do not resolve, of 10 (`make edge-convergence` on 2753232) | edge | extracted core | 0 | every corner | 0 | 0 |
+| comparator hysteresis (`make edge-convergence` on 2753232) | edge | extracted core | 3 uV | fast | 5 uV | 2 uV |
 | comparator offset in calibration | caltrip | extracted core | 0.92 mV | fast | 8 mV | 7.08 mV |
 | the same over mismatch | caltrip | extracted core | 3.90 mV | tt, sample 5 | 8 mV | 4.10 mV |
 | DAC settling after enable | dacsettle | extracted core | 0.9 us | every corner | 1.6 us | 0.7 us |
@@ -110,8 +109,7 @@ ones (-10.7 ps at tt, -27.0 ps at slow, -3.6 ps at fast) and per one against the
 -449 and 491 ps), in time at full-scale current, for the real-number model. With the schematic core
 the pulse figures were -3.3, 6.8 and -4.6 ps, so the drawn drivers move them. The edge bench finds the
 comparator's trip point after a 100 mV decision of each sign by bisection to 1 uV, and applies its ten
-cases about that point. The extracted core's offset there is 0.31 mV at tt, and its hysteresis is
-2 uV at tt, 5 uV at fast and 24 uV at slow, where the StrongARM regenerates slowly (doc/failures.md).
+cases about that point. Its figures on the extracted core are in the comparator section below.
 `signoff/pending` lists every row that is not met, with its figure and reason, and every part that is
 not built yet.
 

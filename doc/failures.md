@@ -400,3 +400,9 @@ the wake runs took 14 to 18 CPU minutes each, the model bench at slow and the po
 ran past their time-outs, and the benches' finished ngspice runs added up to 355 CPU minutes. The
 whole-modulator transients of wake, agree and transfer take most of it. The time-outs of the model
 and powerdown benches are now 30 and 15 minutes, and no saving reached the budget.
+
+**Agreement of the swings at slow.** In the clean-clone run at 7bc785c agree_swing read 12.19% at
+slow against 10%, with y2 swinging 261.9 mV in the model and 233.5 mV on the transistors at trim code
+2 in both, where it had read 6.5%. It appeared with the merged DAC units and the longer comparator
+clock. Which of the two moved the model's parameters is not yet separated, so no fix is made and the
+row stands in `signoff/pending`.

@@ -11,7 +11,7 @@ proc convergence::hysteresis_uv {path} {
     return [ngspice::figure [ngspice::values $text] hysteresis_uv]
 }
 
-# one line for the corner, and an error where the two searches differ by more than the agreement
+# one line for the corner, and whether the two searches agree within agreement_uv
 proc convergence::line {corner bench_uv fine_uv} {
     variable agreement_uv
     set difference [expr {abs($fine_uv - $bench_uv)}]

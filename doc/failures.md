@@ -403,6 +403,13 @@ and powerdown benches are now 30 and 15 minutes, and no saving reached the budge
 
 **Agreement of the swings at slow.** In the clean-clone run at 7bc785c agree_swing read 12.19% at
 slow against 10%, with y2 swinging 261.9 mV in the model and 233.5 mV on the transistors at trim code
-2 in both, where it had read 6.5%. It appeared with the merged DAC units and the longer comparator
-clock. Which of the two moved the model's parameters is not yet separated, so no fix is made and the
-row stands in `signoff/pending`.
+2 in both, where it had read 6.5%. Agree runs at slow on copies separated the two changes. With the
+comparator clock's earlier inverter, y1's waveform on the transistors matches the present one to
+within 2 mV until one decision near the trip point at 18.8 us goes the other way, after which y1
+swings 69.7 mV instead of 60.8 mV and y2 268.7 mV instead of 233.5 mV, and the row reads 10.07%. With
+the DAC's earlier unit devices the transistors' y2 swings 273.6 mV and the model's 248.7 mV, and the
+row reads 11.39% the other way. The peak-to-peak swing over 128 periods at a constant input is set by
+a few decisions near the trip point, so it moves by about 10% with any change to either side, and the
+row cannot resolve its own limit. Neither change moved the model's parameters out of line. The row
+stays in `signoff/pending` until the agreement compares the loop filter's response to a forced bit
+pattern, which no decision can reorder.

@@ -9,9 +9,6 @@ venable enable_source 0 pwl(0 0 500n 0 501n {vdd})
 * one thread a run, KLU solver
 set num_threads=1
 option klu
-* The logic's d_cosim device makes ngspice cut trtol from 7 to 1, which nearly doubles the time
-* points, so xtrtol restores the analog default.
-set xtrtol=7
 save v(vdd) v(cal) v(t0) v(t1) v(t2) v(t3) v(force) v(xfurca.y1)
 * The run stops soon after the search, since the logic sets the final code at the edge where cal falls.
 tran 1n 8.6u 0 2n

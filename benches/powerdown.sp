@@ -16,9 +16,6 @@ venable enable_source 0 pwl(0 0 3.5u 0 3.501u {vdd} 6.1u {vdd} 6.101u 0 10u 0 10
 * one thread a run, KLU solver
 set num_threads=1
 option klu
-* The logic's d_cosim device makes ngspice cut trtol from 7 to 1, which nearly doubles the time
-* points, so xtrtol restores the analog default.
-set xtrtol=7
 save v(vdd) v(en) i(vsupply)
 tran 1n 20u 0 2n
 meas tran i_no_clock avg i(vsupply) from=2u to=3u

@@ -11,9 +11,6 @@ venable enable_source 0 pwl(0 0 500n 0 501n {vdd})
 * one thread a run, KLU solver
 set num_threads=1
 option klu
-* The logic's d_cosim device makes ngspice cut trtol from 7 to 1, which nearly doubles the time
-* points, so xtrtol restores the analog default.
-set xtrtol=7
 save v(vdd) v(xfurca.vcm) v(xfurca.y1) v(xfurca.y2) v(xfurca.vcal) v(enable) v(valid) v(strobe) v(t0) v(t1) v(t2) v(t3) i(vsupply)
 + v(force)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12)

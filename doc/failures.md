@@ -413,3 +413,11 @@ a few decisions near the trip point, so it moves by about 10% with any change to
 row cannot resolve its own limit. Neither change moved the model's parameters out of line. The row
 stays in `signoff/pending` until the agreement compares the loop filter's response to a forced bit
 pattern, which no decision can reorder.
+
+**Truncation tolerance with the logic in d_cosim.** ngspice cuts trtol from 7 to 1 in any deck that
+holds an XSPICE device, so the whole-modulator decks take about twice the time points of an analog
+deck. `set xtrtol=7` in the wake deck at tt cut the wake run from 439 to 329 CPU seconds with the same
+word, trim code, k1 and power. The agreement bench on the same change swung the transistors' y2 by
+460.8 mV at tt, 299.3 mV at slow and 458.4 mV at fast, against 295.3, 233.5 and 352.6 mV at trtol 1
+and 269.3, 261.9 and 323.1 mV in the model, so the coarser steps change the swings that the
+agreement compares. The decks keep the simulator's trtol of 1.

@@ -326,32 +326,30 @@ CI runs `.ci/run`, which installs what it needs, builds the logic and the layout
 `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with its own CPU
 time. Neither the crossings nor the 30-sample calibration runs in CI.
 
-The clean-clone run at 7bc785c under `taskset -c 0,1` took 14.4 CPU minutes for its first wake run
-while the calibration record ran on other cores, which puts the whole run near 170 minutes, so it was
-stopped after 17 minutes. The same clone then ran on cores 0 to 5 beside the calibration record, in
-80.5 minutes and 392.1 CPU minutes as .ci/run printed them. `signoff run signoff/furca_core.toml` ended
-SIGNOFF PASS there, and `signoff run signoff/furca.toml` ended SIGNOFF FAIL. The model bench at slow and the powerdown bench at
-fast ran past their time-outs of 15 and 5 minutes, which are now 30 and 15 minutes and were not run
-again, and agree_swing read 12.19% at slow against 10%. The table sums the CPU time of each bench's
-ngspice runs that finished in that run, and each run took about twice what it takes on an idle machine.
+The clean-clone run at 5a82d53 under `taskset -c 0,1`, with no other work on the machine, was stopped
+after 129 minutes, before the caltrip, dacsettle and flow benches, the planted faults and the drawn
+core's configuration had run. Two ngspice runs side by side each took more than twice the CPU time of
+one run alone (the wake run at tt takes 7.3 CPU minutes alone and took 16 to 19 beside another). The
+table sums the CPU time of each bench's ngspice runs that finished in that run.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| wake | 8 | 125.7 | 17.7 |
-| agree | 3 | 70.9 | 24.4 |
-| coefficient | 8 | 56.3 | 7.2 |
-| caltrip | 8 | 28.1 | 3.9 |
-| transfer | 1 | 26.5 | 26.5 |
-| model | 1 of 3 | 12.6 | 12.6 |
-| powerdown | 2 of 3 | 9.1 | 4.6 |
-| dacq | 3 | 8.9 | 3.4 |
-| dacsettle | 8 | 6.0 | 1.0 |
-| stb1, stb2, stb3, resonance, startup, noise | 18 | 0.7 | 0.1 |
-| total of furca.toml's benches | | 355.3 | |
+| wake | 8 | 122.9 | 19.2 |
+| agree | 3 | 46.4 | 15.8 |
+| coefficient | 8 | 35.0 | 5.0 |
+| transfer | 1 | 18.9 | 18.9 |
+| powerdown | 3 | 9.0 | 3.2 |
+| model | 1 of 2 | 8.4 | 8.4 |
+| dacq | 2 of 3 | 4.4 | 2.2 |
+| stb1, stb2, stb3, startup, noise | 15 | 0.2 | under 0.1 |
+| total of the finished runs | | 245.2 | |
 
-The edge bench adds three runs of about 17 CPU minutes on the extracted core. The model's records and
-the agreement's loop-filter runs, at most 8 and 12 minutes a run, would come on top, so the budget of
-150 CPU minutes is not met and stands in `signoff/pending`.
+The runs left out took about 100 CPU minutes in the six-core run at 7bc785c (caltrip 28, the edge
+bench 51, the planted R2 fault's model run, dacsettle 6 and the flow 3), so the two-core run would end
+near 180 minutes with about 350 CPU minutes, beyond both 100 minutes and the budget of 150 CPU
+minutes. The whole-modulator transients of wake, agree and transfer take half of it. In the wake deck's first
+4 us at tt, three quarters of the time went into evaluating the device models, at about four Newton
+iterations a time point. Both figures stand in `signoff/pending`.
 
 ## Layout of the repository
 

@@ -399,7 +399,9 @@ an idle machine, so the whole run would have taken near 170 minutes and was stop
 the wake runs took 14 to 18 CPU minutes each, the model bench at slow and the powerdown bench at fast
 ran past their time-outs, and the benches' finished ngspice runs added up to 355 CPU minutes. The
 whole-modulator transients of wake, agree and transfer take most of it. The time-outs of the model
-and powerdown benches are now 30 and 15 minutes, and no saving reached the budget.
+and powerdown benches are now 30 and 15 minutes, and no saving reached the budget. The clean-clone run at 5a82d53 on cores 0 and 1 of an otherwise idle
+machine took 16 to 19 CPU minutes for each wake run, since two ngspice runs side by side slow each
+other as much as six did, and it was stopped after 129 minutes with about half of its runs done.
 
 **Agreement of the swings at slow.** In the clean-clone run at 7bc785c agree_swing read 12.19% at
 slow against 10%, with y2 swinging 261.9 mV in the model and 233.5 mV on the transistors at trim code

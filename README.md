@@ -344,9 +344,9 @@ table sums the CPU time of each bench's ngspice runs that finished in that run.
 | stb1, stb2, stb3, startup, noise | 15 | 0.2 | under 0.1 |
 | total of the finished runs | | 245.2 | |
 
-The runs left out took about 100 CPU minutes in the six-core run at 7bc785c (caltrip 28, the edge
-bench 51, the planted R2 fault's model run, dacsettle 6 and the flow 3), so the two-core run would end
-near 180 minutes with about 350 CPU minutes, beyond both 100 minutes and the budget of 150 CPU
+The runs left out took about 75 CPU minutes in the six-core run at 7bc785c (caltrip 28, the edge
+bench 27, dacsettle 6, the flow 3, and the planted R2 fault's model run and the third dacq run), so the
+two-core run would end near 170 minutes with about 320 CPU minutes, beyond both 100 minutes and the budget of 150 CPU
 minutes. The whole-modulator transients of wake, agree and transfer take half of it. In the wake deck's first
 4 us at tt, three quarters of the time went into evaluating the device models, at about four Newton
 iterations a time point. Both figures stand in `signoff/pending`.

@@ -404,22 +404,24 @@ machine took 16 to 19 CPU minutes for each wake run, since two ngspice runs side
 other as much as six did, and it was stopped after 129 minutes with about half of its runs done.
 
 **Agreement of the swings at slow.** In the clean-clone run at 7bc785c agree_swing read 12.19% at
-slow against 10%, with y2 swinging 261.9 mV in the model and 233.5 mV on the transistors at trim code
-2 in both, where it had read 6.5%. Agree runs at slow on copies separated the two changes. With the
-comparator clock's earlier inverter, y1's waveform on the transistors matches the present one to
+slow against 10%, with y2 swinging 261.9 mV in the model and 233.5 mV on the transistors at trim
+code 2 in both, where it had read 6.5%. Agree runs at slow on copies separated the two changes. With
+the comparator clock's earlier inverter, y1's waveform on the transistors matches the present one to
 within 2 mV until one decision near the trip point at 18.8 us goes the other way, after which y1
-swings 69.7 mV instead of 60.8 mV and y2 268.7 mV instead of 233.5 mV, and the row reads 10.07%. With
-the DAC's earlier unit devices the transistors' y2 swings 273.6 mV and the model's 248.7 mV, and the
-row reads 11.39% the other way. The peak-to-peak swing over 128 periods at a constant input is set by
-a few decisions near the trip point, so it moves by about 10% with any change to either side, and the
-row cannot resolve its own limit. Neither change moved the model's parameters out of line. The row
-stays in `signoff/pending` until the agreement compares the loop filter's response to a forced bit
-pattern, which no decision can reorder.
+swings 69.7 mV instead of 60.8 mV and y2 268.7 mV instead of 233.5 mV, and the row reads 10.07%.
+With the DAC's earlier unit devices the transistors' y2 swings 273.6 mV and the model's 248.7 mV,
+and the row reads 11.39% the other way. The peak-to-peak swing over 128 periods at a constant input
+is set by a few decisions near the trip point, so it moves by about 10% with any change to either
+side, and the row cannot resolve its own limit. The DAC edge delays that the model takes at slow are
+the same with either comparator clock, since the DAC edge is retimed. The row stays in
+`signoff/pending` until the agreement compares the loop filter's response to a forced bit pattern,
+which no decision can reorder.
 
 **Truncation tolerance with the logic in d_cosim.** ngspice cuts trtol from 7 to 1 in any deck that
 holds an XSPICE device, so the whole-modulator decks take about twice the time points of an analog
-deck. `set xtrtol=7` in the wake deck at tt cut the wake run from 439 to 329 CPU seconds with the same
-word, trim code, k1 and power. The agreement bench on the same change swung the transistors' y2 by
-460.8 mV at tt, 299.3 mV at slow and 458.4 mV at fast, against 295.3, 233.5 and 352.6 mV at trtol 1
-and 269.3, 261.9 and 323.1 mV in the model, so the coarser steps change the swings that the
-agreement compares. The decks keep the simulator's trtol of 1.
+deck. `set xtrtol=7` in the wake deck at tt cut the wake run from 439 CPU seconds alone to 329
+beside three other runs, with the same word, trim code, k1 and power. The agreement bench on the
+same change swung the transistors' y2 by 460.8 mV at tt, 299.3 mV at slow and 458.4 mV at fast,
+against 295.3, 233.5 and 352.6 mV at trtol 1 and 269.3, 261.9 and 323.1 mV in the model, so the
+coarser steps change the swings that the agreement compares. The decks keep the simulator's trtol of
+1.

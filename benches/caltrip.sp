@@ -53,6 +53,8 @@ save v(xquantizer.xcore.decision) v(vcal) v(vcm) v(vdd)
 
 * bisection of y1 over 0.305 V +-32 mV to 0.25 mV, after two decisions at the same level; a decision
 * of 1 means y1 lies below the trip point
+* A 1 ns maximum step, as in the coefficient bench's trip search, moved every trip point by at most
+* one 0.25 mV step of the search against 50 ps, in a sixth of the time.
 let below = 0.273
 let above = 0.337
 let step = 0
@@ -60,7 +62,7 @@ while step < 8
   let level = (below + above)/2
   alterparam test = $&level
   reset
-  tran 50p 440n
+  tran 50p 440n 0 1n
   meas tran supply find v(vdd) at=10n
   meas tran decided find v(xquantizer.xcore.decision) at=430n
   meas tran vcal_at_edge find v(vcal) at=349n

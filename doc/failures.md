@@ -400,8 +400,11 @@ the wake runs took 14 to 18 CPU minutes each, the model bench at slow and the po
 ran past their time-outs, and the benches' finished ngspice runs added up to 355 CPU minutes. The
 whole-modulator transients of wake, agree and transfer take most of it. The time-outs of the model
 and powerdown benches are now 30 and 15 minutes, and no saving reached the budget. The clean-clone run at 5a82d53 on cores 0 and 1 of an otherwise idle
-machine took 16 to 19 CPU minutes for each wake run, since two ngspice runs side by side slow each
-other as much as six did, and it was stopped after 129 minutes with about half of its runs done.
+machine took 16 to 19 CPU minutes for each wake run, and it was stopped after 129 minutes with about
+half of its runs done. Side by side runs do not explain it. A 4 us cut of the wake deck took 101 CPU
+seconds alone on core 0, 92 and 110 seconds as a pair on cores 0 and 1, and 102 to 108 seconds as
+four, and the clean-clone run of a6e2c00 on cores 0 and 1 took 12.8 to 17.0 CPU minutes for each
+of its first six wake runs. The wake deck costs that much on the present netlist.
 
 **Agreement of the swings at slow.** In the clean-clone run at 7bc785c agree_swing read 12.19% at
 slow against 10%, with y2 swinging 261.9 mV in the model and 233.5 mV on the transistors at trim
@@ -425,3 +428,20 @@ same change swung the transistors' y2 by 460.8 mV at tt, 299.3 mV at slow and 45
 against 295.3, 233.5 and 352.6 mV at trtol 1 and 269.3, 261.9 and 323.1 mV in the model, so the
 coarser steps change the swings that the agreement compares. The decks keep the simulator's trtol of
 1.
+
+**Step control of the whole-modulator decks.** The wake deck at tt was run beside the clean-clone run
+of a6e2c00, whose own wake run at tt took 771 CPU seconds, each copy on a core of its own. `set
+xtrtol=2` gave the same word, code, k1, power and swings in 861 seconds. `set xtrtol=4` took 692
+seconds, and its calibration chose code 2 instead of 7: at the end of the second step y1 stood
+34.3 mV below vcal in both runs, equal to 0.1 mV, yet the decision that reached the logic at the
+step's last edge was the other one, so the regenerating latch went the wrong way inside the coarser
+steps. `set xtrtol=7` took 534 seconds with code 7, but is open to the same error.
+Gear integration at trtol 1 was stopped after 1190 seconds. The decks keep trtol 1 and trapezoidal
+integration.
+
+**Calibration trip search in 50 ps steps.** The caltrip bench's eight runs took 28.8 CPU minutes,
+nearly all of it in 50 ps maximum steps over each bisection step's 440 ns. A 1 ns maximum step, which
+the coefficient bench's trip search already takes, gave every corner and sample within one 0.25 mV
+step of the search of its 50 ps figure (1.670 against 1.420 mV at fast, 4.651 against 4.401 mV at tt
+sample 5) in 4.5 CPU minutes, and the bench now takes it.
+

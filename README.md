@@ -53,8 +53,8 @@ The analog top is `furca_modulator` (spice/) and the logic top is `furca_logic` 
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` at commit bf60a3c, which ran `signoff run
-signoff/furca.toml` and `signoff run signoff/furca_core.toml` alone on the machine, unless a row says
+Every figure below comes from the clean-clone `.ci/run` at commit d70234a under `taskset -c 0,1`,
+which ran `signoff run signoff/furca.toml` and `signoff run signoff/furca_core.toml`, unless a row says
 otherwise. doc/datasheet.md holds every row of that run. The benches simulate in ngspice with the
 kit's models at the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high)
 and fast (ff, 1.98 V, 85 C, low), and at five fixed-seed mismatch samples at tt where the row asks for
@@ -65,15 +65,15 @@ the worst figure, where it occurred, the limit and the margin to it.
 
 | Row | Bench | Netlist | Worst | Where | Limit | Margin |
 |---|---|---|---|---|---|---|
-| sinc2 word at 500 nA, error from half of full scale | wake | extracted core | 0.39% | slow | 2% | 1.61% |
-| the same over mismatch | wake | extracted core | 0.59% | tt, sample 1 | 2% | 1.41% |
+| sinc2 word at 500 nA, error from half of full scale | wake | extracted core | 0.34% | slow | 2% | 1.66% |
+| the same over mismatch | wake | extracted core | 0.51% | tt, sample 4 | 2% | 1.49% |
 | sinc2 words at 125 nA and 875 nA, error | transfer | extracted core | 0.15% | tt | 2% | 1.85% |
 | enable to valid | wake | extracted core | 9.88 us | every corner | 12 us | 2.12 us |
-| k1 after trim, error | coefficient | extracted core | 0.36% | slow | 5% | 4.64% |
-| the same over mismatch | coefficient | extracted core | 2.28% | tt, sample 5 | 5% | 2.72% |
+| k1 after trim, error | coefficient | extracted core | 0.39% | slow | 5% | 4.61% |
+| the same over mismatch | coefficient | extracted core | 2.85% | tt, sample 5 | 5% | 2.15% |
 | k1 at code 7, error (reported) | coefficient | extracted core | 13.9% | fast | none | |
 | T/(R2 C2) after trim, error (reported) | coefficient | extracted core | 9.8% | slow and fast | none | |
-| DAC edge movement, 10 uV to 100 mV (`make edge-convergence` on 2753232) | edge | extracted core | 0.5 ps | slow | 20 ps | 19.5 ps |
+| DAC edge movement, 10 uV to 100 mV | edge | extracted core | 0.5 ps | slow | 20 ps | 19.5 ps |
 | active power | wake | extracted core | 0.85 mW | tt | 1.6 mW | 0.75 mW |
 | power-down current, clock running, 85 C | powerdown | extracted core | 0.020 uA | fast | 2 uA | 1.98 uA |
 | integrator 1 phase margin | stb1 | schematic | 65.5 deg | fast | 55 deg | 10.5 deg |
@@ -93,20 +93,20 @@ The project adds rows of its own for the cases of its design review.
 | power-down current, clock never started, 85 C | powerdown | extracted core | 0.019 uA | fast | 2 uA | 1.98 uA |
 | power-down current, clock stopped high, 85 C | powerdown | extracted core | 0.021 uA | fast | 2 uA | 1.98 uA |
 | power-down current, clock stopped low, 85 C | powerdown | extracted core | 0.021 uA | fast | 2 uA | 1.98 uA |
-| DAC charge per one, isolated against a run (dac_pattern) | dacq | extracted core | 13.5 ps | slow | 20 ps | 6.5 ps |
-| DAC charge per pulse of ones (dac_pulse) | dacq | extracted core | -27.0 ps (missed) | slow | -10 to 10 ps | |
-| DAC edge, rising against falling (`make edge-convergence` on 2753232) | edge | extracted core | 7.02 ps | slow | 20 ps | 12.98 ps |
-| edge cases that do not resolve, of 10 (`make edge-convergence` on 2753232) | edge | extracted core | 0 | every corner | 0 | 0 |
-| comparator hysteresis (`make edge-convergence` on 2753232) | edge | extracted core | 3 uV | fast | 5 uV | 2 uV |
-| comparator offset in calibration | caltrip | extracted core | 0.92 mV | fast | 8 mV | 7.08 mV |
-| the same over mismatch | caltrip | extracted core | 3.90 mV | tt, sample 5 | 8 mV | 4.10 mV |
+| DAC charge per one, isolated against a run (dac_pattern) | dacq | extracted core | 14.2 ps | slow | 20 ps | 5.8 ps |
+| DAC charge per pulse of ones (dac_pulse) | dacq | extracted core | -28.4 ps (missed) | slow | -10 to 10 ps | |
+| DAC edge, rising against falling | edge | extracted core | 7.02 ps | slow | 20 ps | 12.98 ps |
+| edge cases that do not resolve, of 10 | edge | extracted core | 0 | every corner | 0 | 0 |
+| comparator hysteresis | edge | extracted core | 3 uV | fast | 5 uV | 2 uV |
+| comparator offset in calibration | caltrip | extracted core | 1.67 mV | fast | 8 mV | 6.33 mV |
+| the same over mismatch | caltrip | extracted core | 4.65 mV | tt, sample 5 | 8 mV | 3.35 mV |
 | DAC settling after enable | dacsettle | extracted core | 0.9 us | every corner | 1.6 us | 0.7 us |
 | the same over mismatch | dacsettle | extracted core | 0.9 us | every sample | 1.6 us | 0.7 us |
-| ripple of the divider's vcm tap while converting | wake | extracted core | 1.68 mV | fast | 2 mV | 0.32 mV |
+| ripple of the divider's vcm tap while converting | wake | extracted core | 1.64 mV | fast | 2 mV | 0.36 mV |
 
 The charge bench makes its pattern through the comparator and prints the charge gained per pulse of
-ones (-10.7 ps at tt, -27.0 ps at slow, -3.6 ps at fast) and per one against the pin current (-9.2,
--449 and 491 ps), in time at full-scale current, for the real-number model. With the schematic core
+ones (-10.8 ps at tt, -28.4 ps at slow, -3.9 ps at fast) and per one against the pin current (-9.3,
+-405 and 474 ps), in time at full-scale current, for the real-number model. With the schematic core
 the pulse figures were -3.3, 6.8 and -4.6 ps, so the drawn drivers move them. The edge bench finds the
 comparator's trip point after a 100 mV decision of each sign by bisection to 1 uV, and applies its ten
 cases about that point. Its figures on the extracted core are in the comparator section below.
@@ -140,15 +140,16 @@ it to the trim code by the bank's nominal 2.4% a step, which is 1.6% off at slow
 |---|---|---|---|---|
 | model SNDR at -6 dBFS (model) | 74.48 dB | 74.10 dB | 73.77 dB | 72 dB at slow (76 dB stretch) |
 | model against transistors, first word at 300 nA | 0.098% | 0.122% | 0.024% | 1.5% |
-| model against transistors, swing of y1 and y2 | 8.8% | 6.5% | 3.5% | 10% (own row) |
+| model against transistors, swing of y1 and y2 | 8.8% | 12.2% (missed) | 8.4% | 10% (own row) |
 | trim code, transistors and model | 7 and 7 | 2 and 2 | 13 and 13 | |
 | model transfer error, 50 nA to 950 nA (model) | -0.32% | +0.30% | -0.66% | |
 
 The SNDR, the trim codes and the transfer error come from the runs of `make model-transfer` on commit
-ffaf1e2 (doc/model_transfer.md), and the agreement from the clean-clone CI run at bf60a3c. The planted
+ffaf1e2 (doc/model_transfer.md), and the agreement from the clean-clone CI run at d70234a. In that
+run the model bench gave 72.89 dB at slow with the present netlists. The planted
 circuit fault tests/faults/int2_r2_double_length.patch draws R2 at twice its length. The model gave
 64.6 dB at slow with it in an earlier `signoff sim` of the model bench on a patched copy, and the CI
-runs at bf60a3c and 6e6a311 caught it. `make model` runs the model bench at one corner
+runs at bf60a3c, 6e6a311 and d70234a caught it. `make model` runs the model bench at one corner
 (CORNER, slow by default) and prints its SNDR, trim codes and first words. `make model-transfer`
 sweeps the model's input from 0 to 1 uA at every corner into doc/model_transfer.md.
 
@@ -242,7 +243,7 @@ the stack. The extracted capacitances of the pairs of the StrongARM and the SR l
 force_b) are not mirrored.
 
 The figures below come from `signoff run signoff/furca_core.toml` in the clean-clone `.ci/run` at
-bf60a3c, on the extracted core with furca_front and furca_dac as schematics.
+d70234a, on the extracted core with furca_front and furca_dac as schematics.
 
 | Check | Result |
 |---|---|
@@ -326,30 +327,33 @@ CI runs `.ci/run`, which installs what it needs, builds the logic and the layout
 `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and ends with its own CPU
 time. Neither the crossings nor the 30-sample calibration runs in CI.
 
-The clean-clone run at 5a82d53 under `taskset -c 0,1`, with no other work on the machine, was stopped
-after 129 minutes, before the caltrip, dacsettle and flow benches, the planted faults and the drawn
-core's configuration had run. Two ngspice runs side by side each took more than twice the CPU time of
-one run alone (the wake run at tt takes 7.3 CPU minutes alone and took 16 to 19 beside another). The
-table sums the CPU time of each bench's ngspice runs that finished in that run.
+The clean-clone run at d70234a under `taskset -c 0,1` ended green after 164 minutes and printed 305.5
+CPU minutes. Another ngspice run used a third core for its first 16 minutes, and nothing else ran.
+The table sums the CPU time of each bench's ngspice runs in that run, as a wrapper around ngspice
+outside the project recorded it.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| wake | 8 | 122.9 | 19.2 |
-| agree | 3 | 46.4 | 15.8 |
-| coefficient | 8 | 35.0 | 5.0 |
-| transfer | 1 | 18.9 | 18.9 |
-| powerdown | 3 | 9.0 | 3.2 |
-| model | 1 of 2 | 8.4 | 8.4 |
-| dacq | 2 of 3 | 4.4 | 2.2 |
-| stb1, stb2, stb3, startup, noise | 15 | 0.2 | under 0.1 |
-| total of the finished runs | | 245.2 | |
+| wake | 8 | 100.0 | 13.9 |
+| agree | 3 | 55.1 | 18.6 |
+| coefficient | 8 | 41.4 | 5.8 |
+| edge (drawn core) | 3 | 31.7 | 10.7 |
+| transfer | 1 | 20.8 | 20.8 |
+| model | 1 | 10.7 | 10.7 |
+| powerdown | 3 | 10.6 | 3.8 |
+| planted R2 fault, model bench at slow | 1 | 9.5 | 9.5 |
+| dacq | 3 | 7.4 | 2.6 |
+| dacsettle | 8 | 4.5 | 0.7 |
+| caltrip | 8 | 2.6 | 0.4 |
+| stb1, stb2, stb3, resonance, startup, noise and the planted OTA fault | 21 | 0.6 | under 0.1 |
+| vvp runs of the logic bench and the planted logic fault, and ngspice runs of `make test` | 36 | 1.9 | 0.4 |
+| total | | 296.8 | |
 
-The runs left out took about 75 CPU minutes in the six-core run at 7bc785c (caltrip 28, the edge
-bench 27, dacsettle 6, the flow 3, and the planted R2 fault's model run and the third dacq run), so the
-two-core run would end near 170 minutes with about 320 CPU minutes, beyond both 100 minutes and the budget of 150 CPU
-minutes. The whole-modulator transients of wake, agree and transfer take half of it. In the wake deck's first
-4 us at tt, three quarters of the time went into evaluating the device models, at about four Newton
-iterations a time point. Both figures stand in `signoff/pending`.
+The run is beyond both 100 minutes and the budget of 150 CPU minutes, and the wake, agree, transfer
+and model runs each take more than 12 minutes. The wake, agree and transfer benches, whose decks
+simulate the whole modulator, take 176 of its CPU minutes. The calibration trip search in 1 ns steps took the caltrip bench
+to 2.6 CPU minutes, against 28.8 in a `signoff sim` of the bench with 50 ps steps. Looser truncation control, Gear integration and a 5 ns maximum step in
+the wake deck were tried and not kept (doc/failures.md). Both figures stand in `signoff/pending`.
 
 ## Layout of the repository
 

@@ -436,8 +436,9 @@ seconds, and its calibration chose code 2 instead of 7: at the end of the second
 34.3 mV below vcal in both runs, equal to 0.1 mV, yet the decision that reached the logic at the
 step's last edge was the other one, so the regenerating latch went the wrong way inside the coarser
 steps. `set xtrtol=7` took 534 seconds with code 7, but is open to the same error.
-Gear integration at trtol 1 was stopped after 1190 seconds. The decks keep trtol 1 and trapezoidal
-integration.
+Gear integration at trtol 1 was stopped after 1190 seconds. A 5 ns maximum step instead of 2 ns gave the
+same word, code, k1 and power in 711 seconds, 8% less, and was not kept for so little. The decks keep
+trtol 1 and trapezoidal integration.
 
 **Calibration trip search in 50 ps steps.** The caltrip bench's eight runs took 28.8 CPU minutes,
 nearly all of it in 50 ps maximum steps over each bisection step's 440 ns. A 1 ns maximum step, which

@@ -229,7 +229,8 @@ covers it. A run marked "not built yet" is listed in ``signoff/pending``.
      - blocks the two-core CI
      - KLU in every transient deck, as a netlist card in the decks that reset. The edge bench in the
        drawn core's configuration only. One device of several fingers for the DAC's cascodes, its second
-       DAC and its direct DAC with the sink. A table of measured CPU per bench in the README.
+       DAC and its direct DAC with the sink. The calibration trip search in 1 ns steps. A table of
+       measured CPU per bench in the README.
      - The clean-clone run of ``.ci/run`` under ``taskset -c 0,1`` with its printed CPU time, and
        ci_cpu_budget in ``signoff/pending`` while it exceeds 150 minutes.
    * - 27

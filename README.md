@@ -328,9 +328,9 @@ CI runs `.ci/run`, which installs what it needs, builds the logic and the layout
 time. Neither the crossings nor the 30-sample calibration runs in CI.
 
 The clean-clone run at d70234a under `taskset -c 0,1` ended green after 164 minutes and printed 305.5
-CPU minutes. Another ngspice run used a third core for its first 16 minutes, and nothing else ran.
-The table sums the CPU time of each bench's ngspice runs in that run, as a wrapper around ngspice
-outside the project recorded it.
+CPU minutes. Another ngspice run used a third core during its first 16 minutes, and nothing else ran.
+The table sums the CPU time of each bench's ngspice and vvp runs in that run, as a wrapper around
+both tools outside the project recorded it.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
@@ -349,11 +349,13 @@ outside the project recorded it.
 | vvp runs of the logic bench and the planted logic fault, and ngspice runs of `make test` | 36 | 1.9 | 0.4 |
 | total | | 296.8 | |
 
-The run is beyond both 100 minutes and the budget of 150 CPU minutes, and the wake, agree, transfer
-and model runs each take more than 12 minutes. The wake, agree and transfer benches, whose decks
-simulate the whole modulator, take 176 of its CPU minutes. The calibration trip search in 1 ns steps took the caltrip bench
-to 2.6 CPU minutes, against 28.8 in a `signoff sim` of the bench with 50 ps steps. Looser truncation control, Gear integration and a 5 ns maximum step in
-the wake deck were tried and not kept (doc/failures.md). Both figures stand in `signoff/pending`.
+The run is beyond both 100 minutes and the budget of 150 CPU minutes. The transfer run, each agree
+run and six of the eight wake runs take more than 12 minutes, and the model bench takes more than the
+8 minutes that it is allowed. The wake, agree and transfer benches, whose decks simulate the whole modulator, take 176 of its
+CPU minutes. The calibration trip search in 1 ns steps took the caltrip bench to 2.6 CPU minutes,
+against 28.8 in a `signoff sim` of the bench with 50 ps steps. Looser truncation control, Gear
+integration and a 5 ns maximum step in the wake deck were tried and not kept (doc/failures.md). Both
+figures stand in `signoff/pending`.
 
 ## Layout of the repository
 

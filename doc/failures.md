@@ -403,8 +403,10 @@ and powerdown benches are now 30 and 15 minutes, and no saving reached the budge
 machine took 16 to 19 CPU minutes for each wake run, and it was stopped after 129 minutes with about
 half of its runs done. Side by side runs do not explain it. A 4 us cut of the wake deck took 101 CPU
 seconds alone on core 0, 92 and 110 seconds as a pair on cores 0 and 1, and 102 to 108 seconds as
-four, and the clean-clone run of a6e2c00 on cores 0 and 1 took 12.8 to 17.0 CPU minutes for each
-of its first six wake runs. The wake deck costs that much on the present netlist.
+four. The clean-clone run of d70234a on cores 0 and 1, with nothing beside it after its first 16
+minutes, took 11.2 to 13.9 CPU minutes for each wake run, so the wake deck costs that much on the
+present netlist. The run of a6e2c00, with up to four copies of the wake deck on other cores, took
+12.8 to 17.0 CPU minutes for its first six.
 
 **Agreement of the swings at slow.** In the clean-clone run at 7bc785c agree_swing read 12.19% at
 slow against 10%, with y2 swinging 261.9 mV in the model and 233.5 mV on the transistors at trim

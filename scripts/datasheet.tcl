@@ -251,7 +251,8 @@ proc datasheet::markdown {readme pairs run} {
     lappend out "| total | 79 | 9.875 us |"
     lappend out ""
     lappend out "In each calibration step the main DAC charges the first integrator for exactly eight\
-        periods, and the comparator checks y1 against vcal at the step's tenth edge."
+        periods, when force_dac reaches the modulator after its retiming latch has closed (see Ports).\
+        The comparator checks y1 against vcal at the step's tenth edge."
     lappend out ""
     lappend out "## Figures"
     lappend out ""

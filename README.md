@@ -51,6 +51,12 @@ The analog top is `furca_modulator` (spice/) and the logic top is `furca_logic` 
 | valid | output | calibration done and 16 settling periods passed |
 | trim[3:0] | output | calibration code of both capacitor banks |
 
+The logic's force_dac and rst1 outputs change on the rising clock edge on which the modulator's DAC
+retiming latch closes, and that latch's clock lags clk, so they must reach the modulator after the
+latch has closed. The logic and the modulator take clk from one net, so that the logic's own
+clock-to-output delay gives that margin. The flow's constraints do not time it. force_dac enters
+furca_modulator at its pin force.
+
 ## Results
 
 Every figure below comes from the clean-clone `.ci/run` at commit d70234a under `taskset -c 0,1`,
@@ -138,15 +144,16 @@ it to the trim code by the bank's nominal 2.4% a step, which is 1.6% off at slow
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| model SNDR at -6 dBFS (model) | 74.48 dB | 74.10 dB | 73.77 dB | 72 dB at slow (76 dB stretch) |
+| model SNDR at -6 dBFS (model) | 74.48 dB (ffaf1e2) | 72.89 dB (CI at d70234a) | 73.77 dB (ffaf1e2) | 72 dB at slow (76 dB stretch) |
 | model against transistors, first word at 300 nA | 0.098% | 0.122% | 0.024% | 1.5% |
 | model against transistors, swing of y1 and y2 | 8.8% | 12.2% (missed) | 8.4% | 10% (own row) |
 | trim code, transistors and model | 7 and 7 | 2 and 2 | 13 and 13 | |
 | model transfer error, 50 nA to 950 nA (model) | -0.32% | +0.30% | -0.66% | |
 
-The SNDR, the trim codes and the transfer error come from the runs of `make model-transfer` on commit
-ffaf1e2 (doc/model_transfer.md), and the agreement from the clean-clone CI run at d70234a. In that
-run the model bench gave 72.89 dB at slow with the present netlists. The planted
+The SNDR at tt and fast, the trim codes and the transfer error come from the runs of `make
+model-transfer` on commit ffaf1e2 (doc/model_transfer.md), on older netlists. The SNDR at slow, where
+the limit binds, and the agreement come from the clean-clone CI run at d70234a on the present
+netlists, which ran the model bench at slow only. The planted
 circuit fault tests/faults/int2_r2_double_length.patch draws R2 at twice its length. The model gave
 64.6 dB at slow with it in an earlier `signoff sim` of the model bench on a patched copy, and the CI
 runs at bf60a3c, 6e6a311 and d70234a caught it. `make model` runs the model bench at one corner

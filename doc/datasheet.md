@@ -35,6 +35,12 @@ The analog top is `furca_modulator` (spice/) and the logic top is `furca_logic` 
 | valid | output | calibration done and 16 settling periods passed |
 | trim[3:0] | output | calibration code of both capacitor banks |
 
+The logic's force_dac and rst1 outputs change on the rising clock edge on which the modulator's DAC
+retiming latch closes, and that latch's clock lags clk, so they must reach the modulator after the
+latch has closed. The logic and the modulator take clk from one net, so that the logic's own
+clock-to-output delay gives that margin. The flow's constraints do not time it. force_dac enters
+furca_modulator at its pin force.
+
 ## Operating conditions
 
 The supply range is 1.62 to 1.98 V and the temperature range is -20 to 85 C. The clock is 8 MHz with a 50% duty cycle, the reference current is 1 uA into iref and the reference voltage is 1.2 V at vref. The input is a photodiode of 2 pF in parallel with 1 GOhm. Every figure is measured at the corners below, and a row with its own conditions names them where it occurred.
@@ -60,7 +66,7 @@ Enable powers the analog up at once and resets the logic while it is low. After 
 | settling | 16 | 2.0 us |
 | total | 79 | 9.875 us |
 
-In each calibration step the main DAC charges the first integrator for exactly eight periods, and the comparator checks y1 against vcal at the step's tenth edge.
+In each calibration step the main DAC charges the first integrator for exactly eight periods, when force_dac reaches the modulator after its retiming latch has closed (see Ports). The comparator checks y1 against vcal at the step's tenth edge.
 
 ## Figures
 

@@ -150,9 +150,9 @@ it to the trim code by the bank's nominal 2.4% a step, which is 1.6% off at slow
 | trim code, transistors and model | 7 and 7 | 2 and 2 | 13 and 13 | |
 | model transfer error, 50 nA to 950 nA (model) | -0.32% | +0.30% | -0.66% | |
 
-The SNDR at tt and fast, the trim codes and the transfer error come from the runs of `make
-model-transfer` on commit ffaf1e2 (doc/model_transfer.md), on older netlists. The SNDR at slow, where
-the limit binds, and the agreement come from the clean-clone CI run at d70234a on the present
+The SNDR at tt and fast, the trim codes and the transfer error come from the runs of
+`make model-transfer` on commit ffaf1e2 (doc/model_transfer.md), on older netlists. The SNDR at slow,
+where the limit binds, and the agreement come from the clean-clone CI run at d70234a on the present
 netlists, which ran the model bench at slow only. The planted
 circuit fault tests/faults/int2_r2_double_length.patch draws R2 at twice its length. The model gave
 64.6 dB at slow with it in an earlier `signoff sim` of the model bench on a patched copy, and the CI
